@@ -1,0 +1,35 @@
+VREF output spread at the zero-slope code
+.include cells/vref_top.spice
+
+* SUPPLY AND CODE PINS
+* Code 12 (D2 and D3 high) has the least slope between 27 and 105 C at tt, the two trim
+* temperatures, so the spread is that of an average part before its own trim.
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply VDD 10
+Vhigh high 0 pwl(0 0 10u {vdd})
+Rd0 0 D0 1k
+Rd1 0 D1 1k
+Rd2 high D2 1k
+Rd3 high D3 1k
+Rd4 0 D4 1k
+Rd5 0 D5 1k
+
+X1 VDD 0 D0 D1 D2 D3 D4 D5 VREF vref_top
+Cload VREF 0 10p
+
+.control
+save v(vref) v(x1.st) i(v.x1.vsense_iu)
+tran 1u 400u
+meas tran iu find i(v.x1.vsense_iu) at=400u
+meas tran st find v(x1.st) at=400u
+meas tran vout find v(vref) at=400u
+
+* WINDOW
+if (iu ge 50n) & (iu le 200n) & (st lt 0.1) & (vout ge 0.5) & (vout le 1.6)
+  let vout_mv = 1000*vout
+  echo "vout_mv = $&vout_mv"
+else
+  echo "outside the window: iu $&iu st $&st vout $&vout"
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+VREF temperature slope at the lowest and highest codes
+.include cells/vref_top.spice
+
+* SUPPLY AND CODE PINS
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 10
+Vcode code 0 0
+Rd0 code D0 1k
+Rd1 code D1 1k
+Rd2 code D2 1k
+Rd3 code D3 1k
+Rd4 code D4 1k
+Rd5 code D5 1k
+
+X1 VDD 0 D0 D1 D2 D3 D4 D5 VREF vref_top
+.csparam supply_level={vdd}
+Cload VREF 0 10p
+
+.control
+save v(vref) v(x1.st) i(v.x1.vsense_iu)
+let level = 0
+foreach figure low_mv_per_c high_mv_per_c
+  alter vcode dc = $&level
+  dc temp -40 105 5
+
+  * WINDOW, EVERY POINT
+  let iu = i(v.x1.vsense_iu)
+  let vout = v(vref)
+  let st = v(x1.st)
+  let inside = (vecmin(iu) ge 50n) & (vecmax(iu) le 200n) & (vecmax(st) lt 0.1) & (vecmin(vout) ge 0.5) & (vecmax(vout) le 1.6)
+  if inside
+    let slope = 1000*(vout[29] - vout[0])/145
+    echo "$figure = $&slope"
+  else
+    echo "$figure outside the window"
+  end
+  let level = supply_level
+end
+.endc
+.end

@@ -1,0 +1,284 @@
+import math
+
+import numpy as np
+import pytest
+
+from vref import measure
+from vref.measure import MeasureError
+
+# DIODE TEST PARAMETERS
+V0 = 1.0  # V
+K_VT = -0.30  # V
+N = 1.35
+I_FD0 = 4.0
+T_REF = 300.0  # K
+U_TR = 8.617333262e-5 * T_REF
+CODES = np.arange(64)
+
+
+def pinchoff_by_hand(i):
+    root = math.sqrt(1.0 + i)
+    return root - 2.0 + math.log(root - 1.0)
+
+
+def k_d_by_hand(k):
+    return K_VT + N * U_TR * pinchoff_by_hand(k * I_FD0)
+
+
+def scan(temp_c, curvature=0.0):
+    return measure.diode_gate_voltage(temp_c, CODES + 1, I_FD0, V0, K_VT, N, T_REF, curvature)
+
+
+# SLOPE
+
+def test_slope_known_values():
+    slopes = measure.slope_mv_per_c([1.0, 1.0], [1.078, 0.961])
+    assert slopes == pytest.approx([1.0, -0.5], rel=1e-9)
+
+
+def test_slope_other_temperatures():
+    assert measure.slope_mv_per_c(1.0, 0.9, t_low=-40.0, t_high=60.0) == pytest.approx(-1.0)
+
+
+def test_diode_slope_sign_and_size():
+    slopes = measure.slope_mv_per_c(scan(27.0), scan(105.0))
+
+    # A linear curve has a chord slope of k_D / T_R, about -0.95 mV/C at code 0.
+    assert slopes[0] == pytest.approx(k_d_by_hand(1) / T_REF * 1e3, rel=1e-9)
+    assert slopes[63] == pytest.approx(k_d_by_hand(64) / T_REF * 1e3, rel=1e-9)
+    assert -1.0 < slopes[0] < -0.9
+    assert 0.9 < slopes[63] < 1.0
+    assert np.all(np.diff(slopes) > 0)
+
+
+def test_diode_curve_at_reference():
+    # At T = T_R the gate voltage is V0 + k_D, and the curvature term is zero at 27 C.
+    t_ref_c = T_REF - 273.15
+    assert measure.diode_gate_voltage(t_ref_c, 1, I_FD0, V0, K_VT, N) == pytest.approx(V0 + k_d_by_hand(1))
+    flat = measure.diode_gate_voltage(27.0, 5, I_FD0, V0, K_VT, N)
+    curved = measure.diode_gate_voltage(27.0, 5, I_FD0, V0, K_VT, N, c_per_c2=1e-3)
+    assert curved == pytest.approx(flat, abs=1e-15)
+
+
+def test_diode_rejects_zero_level():
+    with pytest.raises(MeasureError):
+        measure.diode_gate_voltage(27.0, 0, I_FD0, V0, K_VT, N)
+
+
+# CODE PICK
+
+def test_pick_code_at_zero_of_k_d():
+    # k_D = 0 where F(K i_fD0) = y = -k_VT / (n U_TR). With u = sqrt(1 + i) - 1 this is
+    # u + ln u = y + 1, so u = W(exp(y + 1)) (Lambert W), solved here by Newton steps.
+    # k_D rises with K, so the best code is K* - 1 rounded to the neighbour of smaller |k_D|.
+    # With these parameters y = 8.596, i* = 72.47 and K* = 18.12, which gives code 17.
+    y = -K_VT / (N * U_TR)
+    u = y
+    for _ in range(30):
+        u -= (u + math.log(u) - y - 1.0) / (1.0 + 1.0 / u)
+    k_zero = ((1.0 + u) ** 2 - 1.0) / I_FD0
+    assert k_d_by_hand(k_zero) == pytest.approx(0.0, abs=1e-12)
+
+    low, high = math.floor(k_zero), math.ceil(k_zero)
+    k_best = low if abs(k_d_by_hand(low)) <= abs(k_d_by_hand(high)) else high
+    assert k_best - 1 == 17
+
+    assert measure.pick_code(scan(27.0), scan(105.0)) == k_best - 1
+
+
+def test_pick_code_known_zero():
+    # slope of (code - 40) * 0.01 mV/C, zero at code 40, with an out-of-order step
+    v27 = np.full(64, 0.9)
+    v105 = 0.9 + 78.0 * 1e-5 * (CODES - 40)
+    v105[10] = 0.9 + 78.0 * 1e-5 * 3
+    assert measure.pick_code(v27, v105) == 40
+    assert measure.pick_code(v27[::-1], v105[::-1]) == 23
+
+
+def test_pick_code_tie_takes_lower_code():
+    # slopes of +, +, -, + with codes 1 and 2 equal in size
+    v27 = [0.5, 0.5, 0.5, 0.5]
+    assert measure.pick_code(v27, [1.0, 0.75, 0.25, 1.0]) == 1
+    assert measure.pick_code(v27, [1.0, 0.25, 0.75, 1.0]) == 1
+
+
+@pytest.mark.parametrize(
+    "v27, v105",
+    [
+        ([1.0, float("nan")], [1.0, 1.0]),
+        ([1.0, 1.0], [1.0, float("nan")]),
+        ([1.0, 1.0], [1.0, 1.0, 1.0]),
+        ([], []),
+    ],
+    ids=["nan_v27", "nan_v105", "unequal", "empty"],
+)
+def test_pick_code_rejects(v27, v105):
+    with pytest.raises(MeasureError):
+        measure.pick_code(v27, v105)
+
+
+# BOX TC
+
+def test_box_tc_diode_curve_closed_form():
+    temps = np.arange(-40.0, 106.0)
+    curvature = 1.0e-6  # V/C^2
+    volts = measure.diode_gate_voltage(temps, 1, I_FD0, V0, K_VT, N, T_REF, curvature)
+
+    # V = V27 + a x + c x^2 with x = T - 27 from -67 to 78. The vertex -a / 2c lies
+    # beyond 78, so the extremes are the ends and max - min = 145 |a + 11 c|.
+    slope = k_d_by_hand(1) / T_REF
+    v27 = V0 + k_d_by_hand(1) * (27.0 + 273.15) / T_REF
+    assert -slope / (2 * curvature) > 78
+    expected = 145 * abs(slope + 11 * curvature) / (v27 * 145) * 1e6
+    assert measure.box_tc_ppm(temps, volts) == pytest.approx(expected, rel=1e-6)
+
+
+def test_box_tc_vertex_inside_range():
+    # pure curvature about 27 C: the span is c 78^2 and the TC is about 42 ppm/C
+    temps = np.arange(-40.0, 106.0)
+    volts = 1.0 + 1e-6 * (temps - 27.0) ** 2
+    expected = 1e-6 * 78**2 / (1.0 * 145) * 1e6
+    assert measure.box_tc_ppm(temps, volts) == pytest.approx(expected, rel=1e-6)
+    assert measure.box_tc_ppm(temps, volts, v_nominal=2.0) == pytest.approx(expected / 2, rel=1e-6)
+
+
+def test_box_tc_interpolates_nominal():
+    # 27 C is not a grid point, and a linear curve is interpolated there exactly
+    temps = [-40.0, 0.0, 50.0, 105.0]
+    volts = [1.0 + 2e-4 * (t - 27.0) for t in temps]
+    assert measure.box_tc_ppm(temps, volts) == pytest.approx(200.0, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "temps, volts",
+    [
+        ([40.0, 60.0, 105.0], [1.0, 1.0, 1.0]),
+        ([-40.0, 0.0, 20.0], [1.0, 1.0, 1.0]),
+        ([-40.0, 60.0, 30.0], [1.0, 1.0, 1.0]),
+        ([-40.0, 27.0, 27.0, 105.0], [1.0, 1.0, 1.0, 1.0]),
+        ([-40.0, 105.0], [1.0, 1.0]),
+        ([-40.0, 27.0, 105.0], [1.0, float("nan"), 1.0]),
+        ([-40.0, 27.0, 105.0], [1.0, 1.0]),
+    ],
+    ids=["hot_only", "cold_only", "unordered", "repeated", "two_points", "nan", "unequal"],
+)
+def test_box_tc_rejects(temps, volts):
+    with pytest.raises(MeasureError):
+        measure.box_tc_ppm(temps, volts)
+
+
+# LINE REGULATION
+
+def test_line_regulation_linear():
+    vdds = np.array([2.7, 3.0, 3.3, 3.6])
+    assert measure.line_regulation_mv_per_v(vdds, 1.0 + 0.012 * (vdds - 2.7)) == pytest.approx(12.0)
+
+
+def test_line_regulation_uses_span_not_ends():
+    # the peak is inside the sweep: 4 mV over 0.9 V
+    vdds = [2.7, 3.0, 3.3, 3.6]
+    volts = [1.000, 1.004, 1.003, 1.002]
+    assert measure.line_regulation_mv_per_v(vdds, volts) == pytest.approx(4.0 / 0.9)
+
+
+@pytest.mark.parametrize(
+    "vdds, volts",
+    [
+        ([2.7, 3.6], [1.0, 1.0]),
+        ([3.6, 3.3, 2.7], [1.0, 1.0, 1.0]),
+        ([2.7, 3.3, 3.6], [1.0, float("nan"), 1.0]),
+        ([2.7, 3.3, 3.6], [1.0, 1.0]),
+    ],
+    ids=["two_points", "descending", "nan", "unequal"],
+)
+def test_line_regulation_rejects(vdds, volts):
+    with pytest.raises(MeasureError):
+        measure.line_regulation_mv_per_v(vdds, volts)
+
+
+# WORST AND BEST
+
+CORNERS = [("tt", 80.0), ("ss_cold", 140.0), ("ff_hot", 95.0)]
+
+
+@pytest.mark.parametrize("items", [CORNERS, CORNERS[::-1]], ids=["forward", "reversed"])
+def test_worst_and_best_any_order(items):
+    assert measure.worst(items) == ("ss_cold", 140.0)
+    assert measure.worst(items, sense="min") == ("tt", 80.0)
+    assert measure.best(items) == ("tt", 80.0)
+    assert measure.best(items, sense="min") == ("ss_cold", 140.0)
+    assert measure.worst(dict(items)) == ("ss_cold", 140.0)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_worst_by_magnitude_keeps_sign(order):
+    slopes = [("code0", -0.9), ("code63", 0.5), ("code17", -0.004)][::order]
+    assert measure.worst(slopes, key=abs) == ("code0", -0.9)
+    assert measure.best(slopes, key=abs) == ("code17", -0.004)
+
+
+@pytest.mark.parametrize(
+    "items", [[], [("tt", 80.0), ("ss_cold", float("nan"))]], ids=["empty", "nan"]
+)
+def test_worst_rejects(items):
+    with pytest.raises(MeasureError):
+        measure.worst(items)
+    with pytest.raises(MeasureError):
+        measure.best(items)
+
+
+def test_worst_rejects_unknown_sense():
+    with pytest.raises(ValueError):
+        measure.worst(CORNERS, sense="largest")
+
+
+# SELF-BIASED WINDOW
+
+NAN = float("nan")
+
+
+@pytest.mark.parametrize(
+    "iu_na, st_v, vref_v, expected",
+    [
+        (100.0, 0.01, 1.0, True),
+        (50.0, 0.01, 1.0, True),
+        (49.99, 0.01, 1.0, False),
+        (200.0, 0.01, 1.0, True),
+        (200.01, 0.01, 1.0, False),
+        (100.0, 0.0999, 1.0, True),
+        (100.0, 0.1, 1.0, False),
+        (100.0, 0.01, 0.5, True),
+        (100.0, 0.01, 0.4999, False),
+        (100.0, 0.01, 1.6, True),
+        (100.0, 0.01, 1.6001, False),
+        (NAN, 0.01, 1.0, False),
+        (100.0, NAN, 1.0, False),
+        (100.0, 0.01, NAN, False),
+    ],
+)
+def test_in_window(iu_na, st_v, vref_v, expected):
+    assert measure.in_window(iu_na, st_v, vref_v) is expected
+
+
+# TRIM
+
+def test_trim_on_diode_curves():
+    curvature = 1.0e-6
+    temps = np.arange(-40.0, 106.0)
+    vdds = np.array([2.7, 3.0, 3.3, 3.6])
+    result = measure.trim(
+        scan(27.0), scan(105.0),
+        temps, measure.diode_gate_voltage(temps, 18, I_FD0, V0, K_VT, N, T_REF, curvature),
+        vdds, 1.0 + 0.005 * (vdds - 2.7),
+    )
+
+    # At K = 18 the slope is small and the vertex -a / 2c lies near x = 2, between grid
+    # points. The span runs from the vertex to x = 78.
+    assert result.code == 17
+    assert result.slope_mv_per_c == pytest.approx(k_d_by_hand(18) / T_REF * 1e3, rel=1e-9)
+    v27 = V0 + k_d_by_hand(18) * (27.0 + 273.15) / T_REF
+    slope = k_d_by_hand(18) / T_REF
+    vertex = -slope / (2 * curvature)
+    span = (curvature * 78**2 + slope * 78) - (curvature * vertex**2 + slope * vertex)
+    assert result.tc_ppm == pytest.approx(span / (v27 * 145) * 1e6, rel=1e-4)
+    assert result.line_mv_per_v == pytest.approx(5.0)

@@ -1,0 +1,16 @@
+from .measure import (
+    MeasureError,
+    TrimResult,
+    best,
+    box_tc_ppm,
+    diode_gate_voltage,
+    diode_slope_coefficient,
+    in_window,
+    line_regulation_mv_per_v,
+    normalized_pinchoff,
+    pick_code,
+    slope_mv_per_c,
+    trim,
+    worst,
+)
+from .spice import SpiceOutputError, read_measures, read_table
