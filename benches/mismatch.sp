@@ -2,8 +2,8 @@ VREF output spread at the zero-slope code
 .include cells/vref_top.spice
 
 * SUPPLY AND CODE PINS
-* Code 12 (D2 and D3 high) has the least slope between 27 and 105 C at tt, the two trim
-* temperatures, so the spread is that of an average part before its own trim.
+* Code 12 (D2 and D3 high) has the least slope between 27 and 105 C at tt, the code that
+* the trim picks on a typical part, so this is the spread that the trim starts from.
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply VDD 10
 Vhigh high 0 pwl(0 0 10u {vdd})

@@ -28,13 +28,13 @@ Rhigh5 supply63 H5 1k
 X63 VDD63 0 H0 H1 H2 H3 H4 H5 VREF63 vref_top
 Cload63 VREF63 0 10p
 
-* The start-up snaps near 0.9 V of supply. A tighter charge tolerance keeps the
-* solver from stalling there with timestep too small.
+* The start-up snaps near 0.9 V of supply. A tighter charge tolerance and a
+* 0.5 us step limit keep the solver from stopping there with timestep too small.
 .option chgtol=1e-16
 
 .control
 save v(vref0) v(vref63) v(x0.st) v(x63.st) i(v.x0.vsense_iu) i(v.x63.vsense_iu)
-tran 1u 1.55m 0 2u
+tran 1u 1.55m 0 0.5u
 * CODE 0
 meas tran vout find v(vref0) at=1.05m
 meas tran vfinal find v(vref0) at=1.55m

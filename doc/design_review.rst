@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second review of the plan followed. This table keeps the findings, what was done about each and the run or test that covers it. Severity is the review's. Figures name the command that made them and are schematic figures.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A single 0.3/10 um PMOS pull-up carries about 2.4 uA against a 100 nA pull-down, so the injector never releases and VREF follows the supply.
+     - high
+     - The pull-up is a stack of 32 such devices, 95 nA at tt and 3.3 V and 134 to 155 nA at 3.6 V and -40 C (ss, ff). The release device on g2 sinks about 9 I_u, so st stays near 8 mV.
+     - Crossing run at ss and ff, 3.6 V, -40 C (R1_RUN). line_regulation and tc_trimmed rows.
+   * - R2
+     - A dead or half-started generator passes the supply and start-up benches.
+     - high
+     - Every bench holds each self-biased point to I_u of 50 to 200 nA (read on the Vsense_iu source in vref_top), st below 0.1 V and VREF of 0.5 to 1.6 V, and prints no figure outside it. Start-up error is taken against the value 500 us later, held to the same window.
+     - Planted fault tests/faults/injector_open.patch, listed as a [[fault]] that must fail startup_fast_ramp. With it the transient leaves I_u near 37 pA and st at 3.3 V, and no figure is printed.
+   * - R3
+     - K units in weak inversion give 4 % current sigma and push output sigma past 8 mV.
+     - high
+     - K units and generator mirrors are W 1 um, L 8 um at i near 60, pbias comes from a 4-unit reference, and each K unit is its own instance.
+     - output_sigma row (30 samples at tt), R3_FIG.
+   * - R4
+     - Extracted rows could be judged on the schematic, and a model could be compared on its own fit points.
+     - medium
+     - Not built yet. The drawn core and the model stand in signoff/pending.
+     - signoff/pending rows core-layout and model.
+   * - R5
+     - The buffer offset budget left out the NMOS mirror load.
+     - medium
+     - The load is 2 units in series at i near 40, with a gm/I below the pair's, and Cc is 4.5 pF.
+     - output_sigma and buffer_phase_margin rows, R5_FIG.
+   * - R6
+     - At ss, 2.7 V, 105 C the pair and the K array lose headroom near the top of the output range.
+     - medium
+     - Pair in moderate inversion (S = 3). VREF at code 63 and 105 C is 1.48 V there, the tail keeps 0.36 V across it and the K units 1.2 V.
+     - Crossing run at ss, 2.7 V, 105 C (R6_RUN). slope_positive at ss_cold.
+   * - R7
+     - pbias and the generator lines settle more slowly than the plan estimated.
+     - medium
+     - pbias is driven by the 4 I_u reference, the buffer has its own nbias branch, and the M1 branch takes 4 I_u to charge the large g1 line.
+     - startup_fast_ramp and startup_slow_ramp at ss_cold, -40 C (R7_FIG).
+   * - R8
+     - 63 trim runs with a transient per point exceed the CI time.
+     - medium
+     - One ngspice process per corner and sample. R8_FIX
+     - CI run time in the README (R8_FIG).
+   * - R9
+     - The line regulation budget was ten times too strict and invited cascodes.
+     - low
+     - Budget of 17 % of diode current per volt. No cascode is used.
+     - line_regulation row (R9_FIG).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The common-centroid arrays interleave the diode with M1 to M4 and the K units with the generator's mirror reference, so no drawn leaf holds vref_diode, vref_gen or vref_kdac alone and LVS of each leaf fails.
+     - medium
+     - Not built yet. The drawn core will be one leaf, vref_core, with one layout, one analog configuration and one extracted netlist, and vref_gen, vref_diode and vref_kdac as subcircuits inside it. Until then the five schematic leaves stay listed in signoff/vref.toml.
+     - signoff/pending row core-layout.
