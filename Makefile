@@ -14,7 +14,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 run:
-	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 netlists:
 	$(PYTHON) cells/vref_kdac.py

@@ -235,6 +235,8 @@ def chain(holds, sweep, values):
     Along the supply the targets also move with the supply, by the slope
     that the last step showed (at first, in proportion to the supply).
     """
+    if not values:
+        return []
     point = RELEASE_POINTS - 1
     body = []
     if sweep == "vsupply":

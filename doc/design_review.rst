@@ -18,8 +18,8 @@ Plan review
    * - R1
      - A single 0.3/10 um PMOS pull-up carries about 2.4 uA against a 100 nA pull-down, so the injector never releases and VREF follows the supply.
      - high
-     - The pull-up is a stack of 32 such devices, 95 nA at tt and 3.3 V and 134 to 155 nA at 3.6 V and -40 C (ss, ff). The release device on g2 sinks about 9 I_u, so st stays near 8 mV.
-     - Crossing run at ss and ff, 3.6 V, -40 C (R1_RUN). line_regulation and tc_trimmed rows.
+     - The pull-up is a stack of 32 such devices, 95 nA at tt and 3.3 V and 134 to 155 nA at 3.6 V and -40 C (ss, ff). The release device on g2 sinks several I_u, so st stays near 6 mV at 3.6 V and -40 C.
+     - Crossing run ``signoff sim signoff/vref.toml crossing --corner ss_cold,ff_hot --at vdd=3.6 --at temp=-40``: st 6.4 mV at ss and ff, I_u 80 nA (ss) and 95 nA (ff), VREF 0.719 and 1.277 V (ss), 0.633 and 1.197 V (ff) at codes 0 and 63. line_regulation row, 6.74 mV/V worst.
    * - R2
      - A dead or half-started generator passes the supply and start-up benches.
      - high
@@ -29,7 +29,7 @@ Plan review
      - K units in weak inversion give 4 % current sigma and push output sigma past 8 mV.
      - high
      - K units and generator mirrors are W 1 um, L 8 um at i near 60, pbias comes from a 4-unit reference, and each K unit is its own instance.
-     - output_sigma row (30 samples at tt), R3_FIG.
+     - output_sigma row, 7.12 mV over 30 samples at tt (``make test``).
    * - R4
      - Extracted rows could be judged on the schematic, and a model could be compared on its own fit points.
      - medium
@@ -39,27 +39,27 @@ Plan review
      - The buffer offset budget left out the NMOS mirror load.
      - medium
      - The load is 2 units in series at i near 40, with a gm/I below the pair's, and Cc is 4.5 pF.
-     - output_sigma and buffer_phase_margin rows, R5_FIG.
+     - output_sigma row (7.12 mV) and buffer_phase_margin row (76.6 degrees worst, at ff_hot), both from ``make test``.
    * - R6
      - At ss, 2.7 V, 105 C the pair and the K array lose headroom near the top of the output range.
      - medium
-     - Pair in moderate inversion (S = 3). VREF at code 63 and 105 C is 1.48 V there, the tail keeps 0.36 V across it and the K units 1.2 V.
-     - Crossing run at ss, 2.7 V, 105 C (R6_RUN). slope_positive at ss_cold.
+     - Pair in moderate inversion (S = 3). At ss, 2.7 V, 105 C, VREF at code 63 is 1.463 V, the tail keeps 0.37 V across it and the K units with their switches 1.24 V.
+     - Crossing run ``signoff sim signoff/vref.toml crossing --corner ss_cold --at vdd=2.7 --at temp=105``. slope_positive at ss_cold, 1.35 mV/C.
    * - R7
      - pbias and the generator lines settle more slowly than the plan estimated.
      - medium
      - pbias is driven by the 4 I_u reference, the buffer has its own nbias branch, and the M1 branch takes 4 I_u to charge the large g1 line.
-     - startup_fast_ramp and startup_slow_ramp at ss_cold, -40 C (R7_FIG).
+     - startup_fast_ramp, 0.48 % worst, and startup_slow_ramp, 0.0056 % worst, over all corners at -40 and 105 C (``make test``).
    * - R8
      - 63 trim runs with a transient per point exceed the CI time.
      - medium
-     - One ngspice process per corner and sample. R8_FIX
-     - CI run time in the README (R8_FIG).
+     - One ngspice process per corner and sample. The power-up transient seeds the DC points, each DC point starts from node targets that are then released, and codes are stepped with alter. A trim run costs 13 to 19 CPU seconds of ngspice.
+     - CI run time in the README. The whole ``make test`` took 3 min 54 s on 8 cores.
    * - R9
      - The line regulation budget was ten times too strict and invited cascodes.
      - low
      - Budget of 17 % of diode current per volt. No cascode is used.
-     - line_regulation row (R9_FIG).
+     - line_regulation row, 6.74 mV/V worst (``make test``).
 
 Second review
 -------------

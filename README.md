@@ -38,7 +38,28 @@ cells/vref_kdac.spice is typed out by cells/vref_kdac.py (`make netlists`). The 
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic figures from one run of `make test` (`signoff run signoff/vref.toml`) on the committed cells, over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. Nothing is extracted yet.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| function_tt, box TC after the 27 and 105 C trim | at most 150 ppm/C | 139.3 ppm/C | tt | met |
+| function_corners | at most 150 ppm/C | 145.0 ppm/C | ss_cold | met |
+| tc_trimmed, 20 mismatch samples at each corner | at most 150 ppm/C | 164.5 ppm/C, 9 of 60 samples above | ss_cold sample 6 | open |
+| slope_negative, code 0 | at most -0.5 mV/C | -0.734 mV/C | ff_hot | met |
+| slope_positive, code 63 | at least 0.5 mV/C | 1.287 mV/C | ff_hot | met |
+| line_regulation, 2.7 to 3.6 V | at most 30 mV/V | 6.74 mV/V | ss_cold | met |
+| supply_current, code 63 | at most 20 uA | 12.96 uA | tt | met |
+| startup_fast_ramp, 10 us ramp, at -40 and 105 C | at most 1 % | 0.48 % | ss_cold, 105 C | met |
+| startup_slow_ramp, 1 ms ramp, at -40 and 105 C | at most 1 % | 0.0056 % | ss_cold, -40 C | met |
+| buffer_phase_margin, codes 0 and 63 | at least 55 deg | 76.6 deg | ff_hot | met |
+| output_sigma, 30 samples, code 12 | at most 8 mV | 7.12 mV | tt | met |
+| model_agreement | at most 3 mV | no model yet | | open |
+| tc_trimmed_stretch (stretch) | at most 60 ppm/C | 164.5 ppm/C | ss_cold sample 6 | missed |
+| line_regulation_stretch (stretch) | at most 10 mV/V | 6.74 mV/V | ss_cold | met |
+
+At tt the trim picks code 14, where VREF is 0.952 V at 27 C. I_u is 108 nA at tt and 27 C. The planted fault that cuts the start-up injector is caught by startup_fast_ramp at every corner.
+
+The open rows and the parts not built yet are listed in signoff/pending. The trimmed TC misses on some mismatch samples because the generator's current bends with temperature. The design failures note in doc/ gives the analysis under "TC after trim above 150 ppm/C on some samples", and the design review note lists the review findings with the runs that cover them.
 
 ## Sign-off
 
