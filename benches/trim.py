@@ -10,13 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vref.measure import (  # noqa: E402
-    MeasureError,
-    box_tc_ppm,
-    in_window,
-    line_regulation_mv_per_v,
-    pick_code,
-)
+from vref.measure import MeasureError, in_window, trim  # noqa: E402
 from vref.spice import SpiceOutputError, read_measures, read_table  # noqa: E402
 
 TOP = ROOT / "cells" / "vref_top.spice"
@@ -423,10 +417,7 @@ def evaluate(folder, log_text, vdd):
     v105 = np.empty(CODES)
     v27[SCAN_ORDER] = scan["vref"][0::2]
     v105[SCAN_ORDER] = scan["vref"][1::2]
-    code = pick_code(v27, v105)
-    if code != int(measures["picked_code"][0]):
-        raise BenchError(f"ngspice swept code {int(measures['picked_code'][0])}, "
-                         f"but the scan gives code {code}")
+    code = int(measures["picked_code"][0])
 
     colder, warmer = temperature_order()
     sweep = released(read_table(folder / "temp.txt", COLUMNS), SWEEP_TEMPS.size)
@@ -444,10 +435,13 @@ def evaluate(folder, log_text, vdd):
         return None
     by_temp = np.argsort(temps)
     by_supply = np.argsort(line["supply"])
+    result = trim(v27, v105, temps[by_temp], sweep["vref"][by_temp],
+                  line["supply"][by_supply], line["vref"][by_supply])
+    if result.code != code:
+        raise BenchError(f"ngspice swept code {code}, but the scan gives code {result.code}")
     return {
-        "tc_ppm": box_tc_ppm(temps[by_temp], sweep["vref"][by_temp], v_nominal=float(v27[code])),
-        "line_mv_per_v": line_regulation_mv_per_v(line["supply"][by_supply],
-                                                  line["vref"][by_supply]),
+        "tc_ppm": result.tc_ppm,
+        "line_mv_per_v": result.line_mv_per_v,
         "code": code,
         "vref27_v": float(v27[code]),
     }

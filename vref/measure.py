@@ -156,12 +156,15 @@ class TrimResult:
 
 
 def trim(codes_v27, codes_v105, sweep_temps, sweep_volts, sweep_vdds, sweep_vout):
-    """Pick the code from the 27/105 C scan and grade the sweeps taken at it."""
+    """Pick the code from the 27/105 C scan and grade the sweeps taken at it.
+
+    The box TC is referred to the scan's own VREF at 27 C at the picked code.
+    """
     code = pick_code(codes_v27, codes_v105)
     slope = float(slope_mv_per_c(codes_v27[code], codes_v105[code]))
     return TrimResult(
         code=code,
         slope_mv_per_c=slope,
-        tc_ppm=box_tc_ppm(sweep_temps, sweep_volts),
+        tc_ppm=box_tc_ppm(sweep_temps, sweep_volts, v_nominal=float(codes_v27[code])),
         line_mv_per_v=line_regulation_mv_per_v(sweep_vdds, sweep_vout),
     )
