@@ -2,13 +2,13 @@ VREF output spread at the zero-slope code
 .include cells/vref_top.spice
 
 * SUPPLY AND CODE PINS
-* Code 12 (D2 and D3 high) has the least slope between 27 and 105 C at tt, the code that
+* Code 14 (D1, D2 and D3 high) has the least slope between 27 and 105 C at tt, the code that
 * the trim picks on a typical part, so this is the spread that the trim starts from.
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply VDD 10
 Vhigh high 0 pwl(0 0 10u {vdd})
 Rd0 0 D0 1k
-Rd1 0 D1 1k
+Rd1 high D1 1k
 Rd2 high D2 1k
 Rd3 high D3 1k
 Rd4 0 D4 1k

@@ -1,4 +1,4 @@
-* Self-cascode (Oguey type) current generator, I_u near 120 nA at tt
+* Self-cascode (Oguey type) current generator, I_u near 110 nA at tt
 .subckt vref_gen vdd vss pbias nbias st
 
 * PMOS MIRROR

@@ -28,8 +28,8 @@ Plan review
    * - R3
      - K units in weak inversion give 4 % current sigma and push output sigma past 8 mV.
      - high
-     - K units and generator mirrors are W 1 um, L 8 um at i near 60, pbias comes from a 4-unit reference, and each K unit is its own instance.
-     - output_sigma row, 7.12 mV over 30 samples at tt (``make test``).
+     - K units and generator mirrors are W 1 um, L 8 um at i near 60, pbias comes from an 8-unit reference, and each K unit is its own instance.
+     - output_sigma row, 7.52 mV over 30 samples at tt and code 14 (``make test``).
    * - R4
      - Extracted rows could be judged on the schematic, and a model could be compared on its own fit points.
      - medium
@@ -39,7 +39,7 @@ Plan review
      - The buffer offset budget left out the NMOS mirror load.
      - medium
      - The load is 2 units in series at i near 40, with a gm/I below the pair's, and Cc is 4.5 pF.
-     - output_sigma row (7.12 mV) and buffer_phase_margin row (76.6 degrees worst, at ff_hot), both from ``make test``.
+     - output_sigma row (7.52 mV) and buffer_phase_margin row (76.6 degrees worst, at ff_hot), both from ``make test``.
    * - R6
      - At ss, 2.7 V, 105 C the pair and the K array lose headroom near the top of the output range.
      - medium
@@ -48,7 +48,7 @@ Plan review
    * - R7
      - pbias and the generator lines settle more slowly than the plan estimated.
      - medium
-     - pbias is driven by the 4 I_u reference, the buffer has its own nbias branch, and the M1 branch takes 4 I_u to charge the large g1 line.
+     - pbias is driven by the 8 I_u reference, the buffer has its own nbias branch, and the M1 branch takes 8 I_u to charge the large g1 line.
      - startup_fast_ramp, 0.48 % worst, and startup_slow_ramp, 0.0056 % worst, over all corners at -40 and 105 C (``make test``).
    * - R8
      - 63 trim runs with a transient per point exceed the CI time.

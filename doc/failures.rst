@@ -36,7 +36,14 @@ Output sigma of 8.5 mV
 
 The mismatch bench gave 8.46 mV over 30 samples at tt, against 8 mV. Runs with mismatch in one group of devices at a time put almost all of it in the generator: the XP1 to XP2 mirror ratio (5.8 mV) and M1 (5.7 mV) led. I_u spread by 4.7 %, and VREF moves about 1.8 mV for 1 % of I_u at the zero-slope code.
 
-Fix: XP1 and XP2 became 8 units each, and M1 became 2 in series by 8 units, with M2 at 64 units to keep the current densities. M4 then carried 9 I_u instead of 5, which moved the crossing down to about 15 nA, so M3 grew from 9 to 13 units in series. I_u is 108 nA at tt and the output sigma is 7.12 mV (`make test`, output_sigma).
+Fix: XP1 and XP2 became 8 units each, and M1 became 2 in series by 8 units, with M2 at 64 units to keep the current densities. M4 then carried 9 I_u instead of 5, which moved the crossing down to about 15 nA, so M3 grew from 9 to 13 units in series. I_u is 108 nA at tt and the output sigma was 7.12 mV at code 12 (`make test`, output_sigma), and 7.52 mV once the bench moved to code 14 (next note).
+
+Mismatch bench at a stale code
+------------------------------
+
+The mismatch bench stayed at code 12 after the diode change had moved the zero-slope code at tt to 14. The trim scan at tt gives -0.068 mV/C at code 12 and +0.0074 mV/C at code 14, so the bench measured the spread of a part two codes away from its trim.
+
+Fix: the bench sets code 14. Its sigma over 30 samples at tt rose from 7.12 to 7.52 mV (`signoff sim signoff/vref.toml mismatch --corner tt`), still within 8 mV.
 
 Buffer phase margin of 30 degrees
 ---------------------------------

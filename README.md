@@ -27,7 +27,7 @@ The design is at schematic level. Nothing is drawn yet, and the behavioural mode
 
 | Cell | Function |
 |---|---|
-| vref_gen | self-cascode (Oguey type) generator, 4 I_u reference branch for pbias, one I_u branch (nbias) for the buffer |
+| vref_gen | self-cascode (Oguey type) generator, 8 I_u reference branch for pbias, one I_u branch (nbias) for the buffer |
 | vref_start | static start-up, a 32-device PMOS pull-up of about 0.1 uA and an injector on pbias |
 | vref_kdac | 64 PMOS units steered to kout or to VSS by the code, each unit its own instance |
 | vref_diode | grounded sg13_hv_nmos diode, 4 in series by 2 in parallel of the generator unit |
@@ -52,7 +52,7 @@ All figures are schematic figures from one run of `make test` (`signoff run sign
 | startup_fast_ramp, 10 us ramp, at -40 and 105 C | at most 1 % | 0.48 % | ss_cold, 105 C | met |
 | startup_slow_ramp, 1 ms ramp, at -40 and 105 C | at most 1 % | 0.0056 % | ss_cold, -40 C | met |
 | buffer_phase_margin, codes 0 and 63 | at least 55 deg | 76.6 deg | ff_hot | met |
-| output_sigma, 30 samples, code 12 | at most 8 mV | 7.12 mV | tt | met |
+| output_sigma, 30 samples, code 14 | at most 8 mV | 7.52 mV | tt | met |
 | model_agreement | at most 3 mV | no model yet | | open |
 | tc_trimmed_stretch (stretch) | at most 60 ppm/C | 164.5 ppm/C | ss_cold sample 6 | missed |
 | line_regulation_stretch (stretch) | at most 10 mV/V | 6.74 mV/V | ss_cold | met |
