@@ -54,7 +54,7 @@ Plan review
      - 63 trim runs with a transient per point exceed the CI time.
      - medium
      - One ngspice process per corner and sample. The power-up transient seeds the DC points, each DC point starts from node targets that are then released, and codes are stepped with alter. A trim run costs 13 to 19 CPU seconds of ngspice.
-     - CI run time in the README. The whole ``make test`` took 3 min 54 s on 8 cores.
+     - CI run time in the README. The whole ``.ci/run`` on a clean clone, after the mismatch bench moved to code 14, took 2 min 46 s on 8 cores.
    * - R9
      - The line regulation budget was ten times too strict and invited cascodes.
      - low

@@ -67,7 +67,7 @@ The project needs `signoff`, the sign-off command of this machine. `make test` r
 
 `make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C and the box TC.
 
-The CI entry point is `.ci/run`. It installs pytest and numpy from PyPI (and make and patch from Debian where they are missing) and calls `make test`. A run on a clean clone with an empty HOME took 4 min 2 s on 8 cores, most of it the 63 trim runs and the 12 slow start-up runs.
+The CI entry point is `.ci/run`. It installs pytest and numpy from PyPI (and make and patch from Debian where they are missing) and calls `make test`. A run of `.ci/run` on a clean clone with an empty HOME, after the mismatch bench moved to code 14, took 2 min 46 s on 8 cores (signoff itself 164 s), most of it the 63 trim runs and the 12 slow start-up runs. The figures in the table above are those of that run.
 
 ## Layout of the repository
 
