@@ -30,7 +30,8 @@ Cload63 VREF63 0 10p
 .option chgtol=1e-16
 
 .control
-save all
+* The pull-up current is read on the last device of the stack in the kit's wrapper.
+save all @n.x0.xstart.xu32.nsg13_hv_pmos[ids]
 tran 0.1u 400u 0 0.5u
 meas tran iu find i(v.x0.vsense_iu) at=400u
 meas tran st0 find v(x0.st) at=400u
@@ -41,12 +42,14 @@ meas tran vdd63 find v(vdd63) at=400u
 meas tran tail63 find v(x63.xbuf.tail) at=400u
 meas tran pb63 find v(x63.pbias) at=400u
 meas tran kout63 find v(x63.kout) at=400u
+meas tran pullup find @n.x0.xstart.xu32.nsg13_hv_pmos[ids] at=400u
 let iu_na = iu*1e9
 let st0_mv = st0*1e3
 let st63_mv = st63*1e3
 let tail_vsd_v = vdd63 - tail63
 let kdac_vsd_v = vdd63 - kout63
 let kdac_vsg_v = vdd63 - pb63
+let pullup_na = abs(pullup)*1e9
 echo "iu_na = $&iu_na"
 echo "st0_mv = $&st0_mv"
 echo "st63_mv = $&st63_mv"
@@ -55,5 +58,6 @@ echo "vref63_v = $&vout63"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "kdac_vsd_v = $&kdac_vsd_v"
 echo "kdac_vsg_v = $&kdac_vsg_v"
+echo "pullup_na = $&pullup_na"
 .endc
 .end

@@ -18,7 +18,7 @@ Plan review
    * - R1
      - A single 0.3/10 um PMOS pull-up carries about 2.4 uA against a 100 nA pull-down, so the injector never releases and VREF follows the supply.
      - high
-     - The pull-up is a stack of 32 such devices, 95 nA at tt and 3.3 V and 134 to 155 nA at 3.6 V and -40 C (ss, ff). The release device on g2 sinks several I_u, so st stays near 6 mV at 3.6 V and -40 C.
+     - The pull-up is a stack of 32 such devices, 95 nA at tt and 3.3 V (crossing run ``--corner tt``) and 134 nA (ss) and 155 nA (ff) at 3.6 V and -40 C (the crossing run named beside). The release device on g2 sinks several I_u, so st stays near 6 mV at 3.6 V and -40 C.
      - Crossing run ``signoff sim signoff/vref.toml crossing --corner ss_cold,ff_hot --at vdd=3.6 --at temp=-40``: st 6.4 mV at ss and ff, I_u 80 nA (ss) and 95 nA (ff), VREF 0.719 and 1.277 V (ss), 0.633 and 1.197 V (ff) at codes 0 and 63. line_regulation row, 6.74 mV/V worst.
    * - R2
      - A dead or half-started generator passes the supply and start-up benches.

@@ -15,7 +15,7 @@ Start-up pull-up four times too strong
 
 A stack of 8 sg13_hv_pmos of W 0.3 um, L 10 um with gates at VSS carried 0.38 uA at 3.3 V, so st sat at 0.14 V with the generator running. The devices are in strong inversion with nearly the whole supply on their gates.
 
-Fix: 32 devices in series, 95 nA at 3.3 V, 134 to 155 nA at 3.6 V and -40 C.
+Fix: 32 devices in series, 95 nA at tt and 3.3 V (`signoff sim signoff/vref.toml crossing --corner tt`), 134 nA at ss and 155 nA at ff at 3.6 V and -40 C (`signoff sim signoff/vref.toml crossing --corner ss_cold,ff_hot --at vdd=3.6 --at temp=-40`).
 
 VREF below 0.5 V at code 0, ff, 105 C
 -------------------------------------
