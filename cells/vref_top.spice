@@ -1,10 +1,8 @@
 * VREF parent: leaf instances and estimated wire loads
 .subckt vref_top VDD VSS D0 D1 D2 D3 D4 D5 VREF
 
-xgen VDD VSS pbias nbias st vref_gen
+xcore VDD VSS pbias nbias st D0 D1 D2 D3 D4 D5 kout vref_core
 xstart VDD VSS pbias st vref_start
-xkdac VDD VSS pbias D0 D1 D2 D3 D4 D5 kout vref_kdac
-xdiode kout VSS vref_diode
 xbuf VDD VSS kout nbias_buf VREF vref_buf
 
 * I_U SENSE
