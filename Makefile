@@ -1,8 +1,9 @@
 SHELL = /bin/bash
 PYTHON ?= python3
 CONFIG = signoff/vref.toml
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test run pytest netlists clean
+.PHONY: test run pytest netlists layout layout-png clean
 
 # Sign-off verdict is the last line that signoff prints; only SIGNOFF PASS is signed off.
 test: pytest
@@ -18,6 +19,13 @@ run:
 
 netlists:
 	$(PYTHON) cells/vref_kdac.py
+
+layout:
+	$(KLAYOUT) layout/vref_core.py
+
+# doc/vref_core.png is generated from the layout and committed with its generator
+layout-png: layout
+	$(KLAYOUT) layout/vref_core_png.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -7,12 +7,14 @@ UNIT = "sg13_hv_pmos w=1u l=8u ng=1"
 
 def steering(bit, weight):
     # The switch width follows the bit so that its drop stays near 20 mV.
+    # Fingers are 2u at most, the height of the switch row in the layout.
     width = max(1, weight)
+    fingers = max(1, weight // 2)
     return [
         f"XI{bit}P dn{bit} d{bit} vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ inverter, static input",
         f"XI{bit}N dn{bit} d{bit} vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1",
-        f"XS{bit}K kout dn{bit} b{bit} vdd sg13_hv_pmos w={width}u l=0.5u ng=1 $ to kout when d{bit} is high",
-        f"XS{bit}V vss d{bit} b{bit} vdd sg13_hv_pmos w={width}u l=0.5u ng=1 $ to vss when d{bit} is low",
+        f"XS{bit}K kout dn{bit} b{bit} vdd sg13_hv_pmos w={width}u l=0.5u ng={fingers} $ to kout when d{bit} is high",
+        f"XS{bit}V vss d{bit} b{bit} vdd sg13_hv_pmos w={width}u l=0.5u ng={fingers} $ to vss when d{bit} is low",
     ]
 
 

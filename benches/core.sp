@@ -1,0 +1,37 @@
+VREF core alone at code 14: unit current and diode voltage
+
+* SUPPLY AND CODE PINS
+Vsupply supply 0 {vdd}
+Rsupply supply VDD 10
+Vhigh high 0 {vdd}
+Rd0 0 D0 1k
+Rd1 high D1 1k
+Rd2 high D2 1k
+Rd3 high D3 1k
+Rd4 0 D4 1k
+Rd5 0 D5 1k
+
+X1 VDD 0 pbias nbias st D0 D1 D2 D3 D4 D5 kout vref_core
+
+* BUFFER INPUT UNIT
+Vsense_iu nbias nload 0
+Xload nload nload 0 0 sg13_hv_nmos w=5u l=10u ng=1
+
+* LIVE STATE
+* The core has no start-up of its own and its zero-current state is also a
+* solution, so the operating point starts from the live one and is held to
+* the I_u window below.
+.nodeset v(pbias)={vdd-0.9} v(nbias)=0.6 v(kout)=0.95
+
+.control
+op
+let iu_na = i(vsense_iu) * 1e9
+let kout_v = v(kout)
+if (iu_na ge 50) & (iu_na le 200)
+  echo "iu_na = $&iu_na"
+  echo "kout_v = $&kout_v"
+else
+  echo "outside the window: iu_na $&iu_na kout_v $&kout_v"
+end
+.endc
+.end

@@ -12,7 +12,7 @@ VREF is a MOSFET-only voltage reference with a trimmable temperature slope. It i
  VSS ─────────────────────────────────────────────────────┴──────────────────
 ```
 
-The design is at schematic level. Nothing is drawn yet, and the behavioural model is still to come.
+The core (vref_gen, vref_kdac and vref_diode) is drawn and passes DRC and LVS on its own, but the rows of the whole circuit still run on the schematic. The behavioural model is still to come.
 
 ## Pins
 
@@ -65,6 +65,8 @@ The open rows and the parts not built yet are listed in signoff/pending. The tri
 
 The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, then `signoff run signoff/vref.toml`, then prints the open items of signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, which is the state of this first cut.
 
+`make layout` draws the core into build/gds/vref_core.gds, and `signoff run signoff/vref_core.toml` then checks it (DRC, LVS, extraction and the core bench at the three corners). `make layout-png` renders doc/vref_core.png from it.
+
 `make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C and the box TC.
 
 The CI entry point is `.ci/run`. It installs pytest and numpy from PyPI (and make and patch from Debian where they are missing) and calls `make test`. A run of `.ci/run` on a clean clone with an empty HOME, after the mismatch bench moved to code 14, took 2 min 46 s on 8 cores (signoff itself 164 s), most of it the 63 trim runs and the 12 slow start-up runs. The figures in the table above are those of that run.
@@ -78,4 +80,5 @@ The CI entry point is `.ci/run`. It installs pytest and numpy from PyPI (and mak
 | vref/ | Python: ngspice output parsing, trim search, box TC and line regulation |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review table and design failures |
+| layout/ | the KLayout script that draws vref_core, and the one that renders doc/vref_core.png |
+| doc/ | design review table, design failures and the core's layout picture |
