@@ -73,7 +73,7 @@ FIRST = ["pbias", "kout", "xgen.g1", "xgen.x", "xgen.g2"]  # trunks placed first
 # RULES AND PITCHES (um)
 GAP = 0.3  # activ to activ inside a row; PMOS pSD then merges
 ACT_Y = 0.55  # activ bottom above the row bottom
-ROW_HEIGHT = {"nmos": 6.6, "pmos": 5.0, "switch": 5.0, "inverter": 4.0, "ptap": 1.6, "ntap": 2.4, "space": 1.6}
+ROW_HEIGHT = {"nmos": 6.6, "pmos": 5.0, "switch": 6.0, "inverter": 4.0, "ptap": 1.6, "ntap": 2.4, "space": 1.6}
 PITCH = 0.5  # Metal2 tracks and Metal3 trunks
 WIRE = 0.22
 CUT = 0.19
