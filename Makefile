@@ -2,7 +2,7 @@ SHELL = /bin/bash
 PYTHON ?= python3
 CONFIG = signoff/vref.toml
 
-.PHONY: test run pytest netlists clean
+.PHONY: test run pytest rules netlists clean
 
 # Sign-off verdict is the last line that signoff prints; only SIGNOFF PASS is signed off.
 test: pytest
@@ -15,6 +15,10 @@ pytest:
 
 run:
 	signoff sim $(CONFIG) trim --corner tt --samples 0
+
+# LU.b and wide-line space, measured on the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/gds/vref_core.gds vref_core
 
 netlists:
 	$(PYTHON) cells/vref_kdac.py
