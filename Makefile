@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/vref.toml
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test run pytest netlists layout layout-png clean
+.PHONY: test run pytest rules netlists layout layout-png clean
 
 # Sign-off verdict is the last line that signoff prints; only SIGNOFF PASS is signed off.
 test: pytest
@@ -16,6 +16,10 @@ pytest:
 
 run:
 	signoff sim $(CONFIG) trim --corner tt --samples 0
+
+# LU.b and wide-line space, measured on the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/gds/vref_core.gds vref_core
 
 netlists:
 	$(PYTHON) cells/vref_kdac.py
