@@ -2,7 +2,7 @@
 from pathlib import Path
 
 BITS = 6
-UNIT = "sg13_hv_pmos w=1u l=8u ng=1"
+UNIT = "sg13_hv_pmos w=1u l=16u ng=1"
 
 
 def steering(bit, weight):
@@ -25,7 +25,7 @@ def netlist():
         ".subckt vref_kdac vdd vss pbias d0 d1 d2 d3 d4 d5 kout",
         "",
         "* ALWAYS-ON UNIT",
-        f"XU0 kout pbias vdd vdd {UNIT} $ generator PMOS unit, i near 50",
+        f"XU0 kout pbias vdd vdd {UNIT} $ generator PMOS unit, i near 70",
     ]
     for bit in range(BITS):
         weight = 2 ** bit
