@@ -1,14 +1,17 @@
 SHELL = /bin/bash
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/vref.toml
+CORE = signoff/vref_core.toml
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test run pytest rules netlists layout layout-png clean
+.PHONY: test run pytest rules netlists layout layout-png crossings clean
 
-# Sign-off verdict is the last line that signoff prints; only SIGNOFF PASS is signed off.
-test: pytest
+# Each configuration's verdict is the last line that signoff prints; only SIGNOFF PASS is signed off.
+test: pytest layout rules
 	@mkdir -p build
-	signoff run $(CONFIG) -j 8 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	signoff run $(CORE) -j 8 2>&1 | tee build/signoff_core.log; status=$${PIPESTATUS[0]}; \
+	signoff run $(CONFIG) -j 8 2>&1 | tee build/signoff.log; status=$$(( status | $${PIPESTATUS[0]} )); \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pytest:
@@ -20,6 +23,10 @@ run:
 # LU.b and wide-line space, measured on the drawn core
 rules:
 	$(PYTHON) layout/rules.py build/gds/vref_core.gds vref_core
+
+# Crossings of the supply, temperature and passive corners, run once outside CI
+crossings:
+	signoff sim benches/crossings.toml crossing startup_fast slope loop -j 8
 
 netlists:
 	$(PYTHON) cells/vref_kdac.py
