@@ -10,29 +10,27 @@ GDS = ROOT / "build" / "gds" / "vref_core.gds"
 # One letter a unit finger, top row first. The dummy ring is added around it,
 # and each group is filled in mirror pairs about the centre, in netlist order.
 NMOS_GROUPS = {
-    "A": r"xgen\.XM1[ab]",
+    "A": r"xgen\.XM1[a-d]",
     "B": r"xgen\.XM2",
     "C": r"xgen\.XM3[a-z]",
-    "E": r"xgen\.XM4[ab]",
+    "E": r"xgen\.XM4[a-d]",
     "R": r"xgen\.XMR",
     "D": r"xdiode\.XMD[a-d]",
 }
 NMOS_ARRAY = """
-    BBBBBBBB
-    BABBBBAB
-    BBDCCDBB
-    BABCCBAB
-    BBADDABB
-    BABCCBAB
-    EBBCRBBE
-    BABCCBAB
-    BBADDABB
-    BABCCBAB
-    BBDCCDBB
-    BABBBBAB
-    BBBBBBBB
+    ABABABABABABAB
+    BABABABABABABA
+    ABABABABABABAB
+    BABABABABABABA
+    ABAECEDDECEBAB
+    BA.CDDR.DDC.AB
+    BABECEDDECEABA
+    ABABABABABABAB
+    BABABABABABABA
+    ABABABABABABAB
+    BABABABABABABA
 """
-NMOS_TAPS_BELOW = [3, 8]  # inner substrate tie strips, by pattern row
+NMOS_TAPS_BELOW = [2, 7]  # inner substrate tie strips, by pattern row
 
 # PMOS ARRAY
 PMOS_GROUPS = {
@@ -49,17 +47,19 @@ PMOS_GROUPS = {
     "f": r"xkdac\.XU5_\d+",
 }
 PMOS_ARRAY = """
-    .fef..fef.
-    fefdffdfef
-    efd1b2dfef
-    ef21cc12fe
-    f12u34a21f
-    ef21cc12fe
-    fefd2b1dfe
-    fefdffdfef
-    .fef..fef.
+    ffffffef
+    ef.fefdf
+    fefbcdfe
+    ed1c32de
+    f123421f
+    e21ua12e
+    f12.321f
+    ed23c1de
+    efdcbfef
+    fdfef.fe
+    feffffff
 """
-PMOS_TAPS_BELOW = [2, 5]  # inner well tie strips
+PMOS_TAPS_BELOW = [2, 7]  # inner well tie strips
 
 # STEERING
 SWITCH_ROW = [rf"xkdac\.X{kind}{bit}{side}" for bit in range(6) for kind, side in (("I", "P"), ("S", "V"), ("S", "K"))]
@@ -70,10 +70,21 @@ PORTS = {"vdd": "top", "vss": "bottom", "pbias": "right", "st": "right", "nbias"
 PORTS.update({f"d{bit}": "top" for bit in range(6)})
 FIRST = ["pbias", "kout", "xgen.g1", "xgen.x", "xgen.g2"]  # trunks placed first, nearest their devices
 
+# TRACKS AND TRUNKS
+# pbias, g1 and x never take neighbouring tracks in a row, and the first trunks
+# keep TRUNK_GAP slots apart, to keep the coupling between them low.
+QUIET = ["pbias", "xgen.g1", "xgen.x"]
+TRUNK_GAP = 4
+# Tracks that a net holds in every row of a kind, from the bottom (negative from
+# the top). In the NMOS rows pbias and x run above the gate poly of g1 between vss
+# screens, and the bottom vss track screens the top track of the row below.
+PINNED = {"nmos": [(0, "vss"), (-1, "pbias"), (-2, "vss"), (-3, "xgen.x"), (-5, "vss")], "pmos": [(0, "vdd")]}
+PREFER = {"nmos": {"xgen.g1": "middle"}, "pmos": {"xgen.g1": "top"}}  # in the PMOS rows above the pbias gate poly
+
 # RULES AND PITCHES (um)
 GAP = 0.3  # activ to activ inside a row; PMOS pSD then merges
 ACT_Y = 0.55  # activ bottom above the row bottom
-ROW_HEIGHT = {"nmos": 6.6, "pmos": 5.0, "switch": 6.0, "inverter": 4.0, "ptap": 1.6, "ntap": 2.4, "space": 1.6}
+ROW_HEIGHT = {"nmos": 7.7, "pmos": 4.0, "switch": 6.0, "inverter": 4.0, "ptap": 1.6, "ntap": 2.4, "space": 1.6}
 PITCH = 0.5  # Metal2 tracks and Metal3 trunks
 WIRE = 0.22
 CUT = 0.19
@@ -196,7 +207,7 @@ def array_rows(grid, kind, tie, taps_below):
 def floorplan(subckts):
     pool = list(fingers(subckts))
     nmos_dummy = dict(name="dummy", model="sg13_hv_nmos", w=5.0, l=10.0, d="vss", g="vss", s="vss")
-    pmos_dummy = dict(name="dummy", model="sg13_hv_pmos", w=1.0, l=8.0, d="vdd", g="vdd", s="vdd")
+    pmos_dummy = dict(name="dummy", model="sg13_hv_pmos", w=1.0, l=16.0, d="vdd", g="vdd", s="vdd")
     nmos = fill_array(NMOS_ARRAY, NMOS_GROUPS, pool, nmos_dummy)
     pmos = fill_array(PMOS_ARRAY, PMOS_GROUPS, pool, pmos_dummy)
     switches = device_row(take(pool, SWITCH_ROW))
@@ -236,6 +247,7 @@ def route(rows, xmin, xmax):
         for net, x in terminals(row):
             xs.setdefault(net, []).append(x)
 
+    # trunks
     trunks, used = {}, {}
     ordered = FIRST + sorted(spans, key=lambda net: (-len(xs.get(net, [])), net))
     for net in dict.fromkeys(ordered):
@@ -245,13 +257,16 @@ def route(rows, xmin, xmax):
         want = sum(xs.get(net, [0])) / len(xs.get(net, [0]))
         slots = sorted(range(int((xmax - xmin) / PITCH) - 1), key=lambda k: abs(xmin + PITCH * (k + 1) - want))
         for k in slots:
-            if all(high < a or low > b for a, b in used.get(k, [])):
-                used.setdefault(k, []).append((low - 1, high + 1))
+            near = range(k - TRUNK_GAP, k + TRUNK_GAP + 1) if net in FIRST else [k]
+            if all(high < a or low > b for slot in near for a, b, other in used.get(slot, [])
+                   if slot == k or other in FIRST):
+                used.setdefault(k, []).append((low - 1, high + 1, net))
                 trunks[net] = [round(xmin + PITCH * (k + 1), 3), low, high]
                 break
         else:
             raise DrawingError(f"no room for the {net} trunk")
 
+    # tracks
     tracks = []
     for row in rows:
         if row["kind"] in tie:
@@ -259,16 +274,35 @@ def route(rows, xmin, xmax):
         bounds = {}
         for net, x in terminals(row):
             bounds.setdefault(net, []).append(x)
-        ends, count = [], int((row["height"] - 0.7) / PITCH) + 1
-        for net in sorted(bounds, key=lambda net: min(bounds[net] + [trunks.get(net, [1e9])[0]])):
+        count = int((row["height"] - 0.7) / PITCH) + 1
+        taken = [[] for _ in range(count)]
+        prefer = PREFER.get(row["kind"], {})
+        pinned = [(track % count, net) for track, net in PINNED.get(row["kind"], []) if net in bounds]
+        held = {net for track, net in pinned}
+        quiet = [net for net in QUIET if net in bounds and net not in held]
+        rest = sorted(set(bounds) - held - set(quiet), key=lambda net: min(bounds[net] + [trunks.get(net, [1e9])[0]]))
+        for fixed, net in pinned + [(None, net) for net in quiet + rest]:
             points = bounds[net] + ([trunks[net][0]] if net in trunks else [])
             if len(points) < 2:
                 raise DrawingError(f"{net} has one terminal and no trunk")
             low, high = min(points) - 0.2, max(max(points) + 0.2, min(points) + 0.6)
-            track = next((t for t, end in enumerate(ends) if end + 0.5 < low), len(ends))
-            if track >= count:
-                raise DrawingError(f"row at y {row['y']} needs more than {count} tracks")
-            ends[track:track + 1] = [high]
+            order = {"top": range(count - 1, -1, -1), "bottom": range(count),
+                     "middle": sorted(range(count), key=lambda t: abs(t - count / 2))}[prefer.get(net, "bottom")]
+            if fixed is not None:
+                order = [fixed]
+
+            def free(track):
+                if any(low <= b + 0.5 and high >= a - 0.5 for a, b, other in taken[track]):
+                    return False
+                if net not in QUIET:
+                    return True
+                return not any(low <= b + 1 and high >= a - 1 for side in (track - 1, track + 1) if 0 <= side < count
+                               for a, b, other in taken[side] if other in QUIET)
+
+            track = next((t for t in order if free(t)), None)
+            if track is None:
+                raise DrawingError(f"row at y {row['y']} has no track left for {net}")
+            taken[track].append((low, high, net))
             tracks.append((net, row["y"] + 0.35 + PITCH * track, low, high, bounds[net]))
     return trunks, tracks
 

@@ -19,5 +19,7 @@ view.set_config("text-visible", "false")
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 view.zoom_fit()
-view.save_image_with_options(str(PNG), 700, 1100, 0, 0, 0, pya.DBox(), False)
+box = view.active_cellview().cell.dbbox()
+width = 900
+view.save_image_with_options(str(PNG), width, round(width * box.height() / box.width()), 0, 0, 0, pya.DBox(), False)
 print(f"{PNG.relative_to(ROOT)}: {PNG.stat().st_size // 1024} kB")
