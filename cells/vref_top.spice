@@ -11,11 +11,12 @@ xbuf VDD VSS kout nbias_buf VREF vref_buf
 Vsense_iu nbias nbias_buf 0
 
 * ESTIMATED WIRE LOADS
-* Metal2 at about 0.1 fF/um, lengths taken from the planned floorplan
-Cw_pbias pbias VSS 150f $ pbias runs over the 64-unit K array and the generator mirror, about 1.5 mm in all
-Cw_kout kout VSS 60f $ K array to the diode and across to the buffer input, about 600 um
-Cw_nbias nbias VSS 30f $ generator to buffer, about 300 um
-Cw_st st VSS 10f $ start-up beside the generator, about 100 um
+* Routes between the leaves only, Metal2 at about 0.1 fF/um. The wiring inside
+* vref_core comes from its extraction.
+Cw_pbias pbias VSS 10f $ core edge to the start-up injector, about 100 um
+Cw_kout kout VSS 30f $ core edge to the buffer input, about 300 um
+Cw_nbias nbias VSS 30f $ core edge to the buffer, about 300 um
+Cw_st st VSS 10f $ start-up beside the core, about 100 um
 Cw_vref VREF VSS 50f $ buffer output to the pin, about 500 um
 
 .ends vref_top
