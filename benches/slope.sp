@@ -18,8 +18,18 @@ Cload VREF 0 10p
 
 .control
 save v(vref) v(x1.st) i(v.x1.vsense_iu)
+
+* QUADRATIC TERM
+* For equally spaced points the least-squares quadratic term is
+* mean(v p2) / mean(p2 p2), with p2 the centred square less its mean.
+let temps = vector(30) * 5 - 40
+let centred = temps - mean(temps)
+let p2 = centred * centred - mean(centred * centred)
+
+set slopes = ( low_mv_per_c high_mv_per_c )
+set curvatures = ( low_curv_uv_per_c2 high_curv_uv_per_c2 )
 let level = 0
-foreach figure low_mv_per_c high_mv_per_c
+foreach side 1 2
   alter vcode dc = $&level
   dc temp -40 105 5
 
@@ -30,9 +40,11 @@ foreach figure low_mv_per_c high_mv_per_c
   let inside = (vecmin(iu) ge 50n) & (vecmax(iu) le 200n) & (vecmax(st) lt 0.1) & (vecmin(vout) ge 0.5) & (vecmax(vout) le 1.6)
   if inside
     let slope = 1000*(vout[29] - vout[0])/145
-    echo "$figure = $&slope"
+    let curvature = 1e6 * mean(vout * p2) / mean(p2 * p2)
+    echo "$slopes[$side] = $&slope"
+    echo "$curvatures[$side] = $&curvature"
   else
-    echo "$figure outside the window"
+    echo "$slopes[$side] outside the window"
   end
   let level = supply_level
 end

@@ -167,6 +167,91 @@ def test_box_tc_rejects(temps, volts):
         measure.box_tc_ppm(temps, volts)
 
 
+# CURVATURE
+
+SWEEP = np.arange(-40.0, 106.0, 5.0)
+
+
+@pytest.mark.parametrize("curvature", [1.7e-6, -1.7e-6, 0.4e-6, 0.0])
+def test_curvature_of_diode_curve(curvature):
+    # a linear diode curve plus c (T - 27)^2 has the quadratic term c exactly
+    volts = measure.diode_gate_voltage(SWEEP, 15, I_FD0, V0, K_VT, N, T_REF, curvature)
+    assert measure.curvature_uv_per_c2(SWEEP, volts) == pytest.approx(curvature * 1e6, abs=1e-6)
+
+
+def test_curvature_fit_averages_noise():
+    # alternating +-20 uV on a -1.7 uV/C^2 curve moves the fit by well under 0.1 uV/C^2
+    volts = measure.diode_gate_voltage(SWEEP, 15, I_FD0, V0, K_VT, N, T_REF, -1.7e-6)
+    volts = volts + 20e-6 * (-1.0) ** np.arange(SWEEP.size)
+    assert measure.curvature_uv_per_c2(SWEEP, volts) == pytest.approx(-1.7, abs=0.1)
+
+
+def test_curvature_on_uneven_grid():
+    temps = np.array([-40.0, -11.0, 27.0, 60.0, 105.0])
+    volts = 0.95 + 1e-4 * temps - 0.9e-6 * temps**2
+    assert measure.curvature_uv_per_c2(temps, volts) == pytest.approx(-0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "temps, volts",
+    [
+        ([-40.0, 27.0, 105.0], [0.95, float("nan"), 0.96]),
+        ([-40.0, 105.0], [0.95, 0.96]),
+        ([-40.0, 105.0, 27.0], [0.95, 0.96, 0.97]),
+        ([-40.0, 27.0, 27.0, 105.0], [0.95, 0.96, 0.96, 0.97]),
+        ([-40.0, 27.0, 105.0], [0.95, 0.96]),
+    ],
+    ids=["nan", "two_points", "unsorted", "repeated", "unequal"],
+)
+def test_curvature_rejects(temps, volts):
+    with pytest.raises(MeasureError):
+        measure.curvature_uv_per_c2(temps, volts)
+
+
+# SLOPE STEP
+
+def slopes_to_scans(slopes_mv_per_c):
+    v27 = np.full(len(slopes_mv_per_c), 0.9)
+    return v27, v27 + np.asarray(slopes_mv_per_c) * 78.0 * 1e-3
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_slope_step_takes_larger_neighbour(order):
+    # steps of 0.03 and 0.05 mV/C on either side of the middle code
+    v27, v105 = slopes_to_scans([-0.03, 0.0, 0.05][::order])
+    assert measure.slope_step_mv_per_c(v27, v105, 1) == pytest.approx(0.05, rel=1e-9)
+
+
+def test_slope_step_at_the_ends():
+    v27, v105 = slopes_to_scans([-0.5, -0.44, 0.7, 1.0])
+    assert measure.slope_step_mv_per_c(v27, v105, 0) == pytest.approx(0.06, rel=1e-9)
+    assert measure.slope_step_mv_per_c(v27, v105, 3) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_slope_step_on_diode_scan():
+    code = measure.pick_code(scan(27.0), scan(105.0))
+    slopes = measure.slope_mv_per_c(scan(27.0), scan(105.0))
+    expected = max(slopes[code + 1] - slopes[code], slopes[code] - slopes[code - 1])
+    assert measure.slope_step_mv_per_c(scan(27.0), scan(105.0), code) == pytest.approx(expected)
+    assert 0 < expected < 0.1
+
+
+@pytest.mark.parametrize(
+    "v27, v105, code",
+    [
+        ([0.9, 0.9], [0.9, 0.9], 2),
+        ([0.9, 0.9], [0.9, 0.9], -1),
+        ([0.9], [0.9], 0),
+        ([0.9, float("nan")], [0.9, 0.9], 0),
+        ([0.9, 0.9], [0.9], 0),
+    ],
+    ids=["above", "below", "single", "nan", "unequal"],
+)
+def test_slope_step_rejects(v27, v105, code):
+    with pytest.raises(MeasureError):
+        measure.slope_step_mv_per_c(v27, v105, code)
+
+
 # LINE REGULATION
 
 def test_line_regulation_linear():

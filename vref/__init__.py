@@ -3,6 +3,7 @@ from .measure import (
     TrimResult,
     best,
     box_tc_ppm,
+    curvature_uv_per_c2,
     diode_gate_voltage,
     diode_slope_coefficient,
     in_window,
@@ -10,6 +11,7 @@ from .measure import (
     normalized_pinchoff,
     pick_code,
     slope_mv_per_c,
+    slope_step_mv_per_c,
     trim,
     worst,
 )

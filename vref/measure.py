@@ -43,8 +43,7 @@ def slope_mv_per_c(v_low, v_high, t_low=27.0, t_high=105.0):
     return difference / (t_high - t_low) * 1e3
 
 
-def pick_code(v27, v105):
-    """Code of least |slope|, the lower code on an exact tie."""
+def _scans(v27, v105):
     v27 = np.asarray(v27, dtype=float)
     v105 = np.asarray(v105, dtype=float)
     if v27.ndim != 1 or v27.shape != v105.shape:
@@ -53,9 +52,28 @@ def pick_code(v27, v105):
         raise MeasureError("code scan is empty")
     if not (np.all(np.isfinite(v27)) and np.all(np.isfinite(v105))):
         raise MeasureError("code scan contains NaN or infinity")
+    return v27, v105
+
+
+def pick_code(v27, v105):
+    """Code of least |slope|, the lower code on an exact tie."""
+    v27, v105 = _scans(v27, v105)
 
     # argmin returns the first of equal minima, which is the lower code
     return int(np.argmin(np.abs(slope_mv_per_c(v27, v105))))
+
+
+def slope_step_mv_per_c(v27, v105, code):
+    """Larger |chord slope difference| between a code and its neighbours, in mV/C."""
+    v27, v105 = _scans(v27, v105)
+    if not 0 <= code < v27.size:
+        raise MeasureError(f"code {code} is outside the scan of {v27.size} codes")
+    if v27.size < 2:
+        raise MeasureError("a scan of one code has no neighbour")
+
+    slopes = slope_mv_per_c(v27, v105)
+    neighbours = [other for other in (code - 1, code + 1) if 0 <= other < slopes.size]
+    return float(max(abs(slopes[other] - slopes[code]) for other in neighbours))
 
 
 def box_tc_ppm(temps_c, volts, v_nominal=None):
@@ -68,6 +86,13 @@ def box_tc_ppm(temps_c, volts, v_nominal=None):
     if not (math.isfinite(v_nominal) and v_nominal > 0):
         raise MeasureError(f"nominal voltage {v_nominal} is not a positive number")
     return float((volts.max() - volts.min()) / (v_nominal * (temps[-1] - temps[0])) * 1e6)
+
+
+def curvature_uv_per_c2(temps_c, volts):
+    """Quadratic term of a least-squares fit of volts against temperature, in uV/C^2."""
+    temps, volts = _curve(temps_c, volts)
+    quadratic = np.polyfit(temps - temps.mean(), volts, 2)[0]
+    return float(quadratic * 1e6)
 
 
 def line_regulation_mv_per_v(vdds, volts):

@@ -1,0 +1,77 @@
+import numpy as np
+import pytest
+
+from vref import sweep
+
+
+def level(corners, value):
+    values, levels = zip(*corners)
+    return float(np.interp(value, values, levels))
+
+
+def test_codes_land_on_whole_sweep_values():
+    assert sweep.POINTS_PER_CODE & (sweep.POINTS_PER_CODE - 1) == 0
+    corners = [sweep.pin_corners(bit) for bit in range(sweep.BITS)]
+    for index in range(sweep.CODES):
+        code = sum(int(level(corners[bit], index)) << bit for bit in range(sweep.BITS))
+        assert code == sweep.gray(index)
+        assert all(level(corners[bit], index) in (0.0, 1.0) for bit in range(sweep.BITS))
+
+
+def test_one_pin_moves_between_codes():
+    corners = [sweep.pin_corners(bit) for bit in range(sweep.BITS)]
+    for index in (0, 14, 31, 62):
+        values = index + np.arange(1, sweep.POINTS_PER_CODE) * sweep.STEP
+        moving = [bit for bit in range(sweep.BITS)
+                  if any(level(corners[bit], value) not in (0.0, 1.0) for value in values)]
+        assert len(moving) == 1
+        rising = sweep.gray(index + 1) > sweep.gray(index)
+        seen = [level(corners[moving[0]], value) for value in values]
+        assert seen == pytest.approx(list(sweep.EDGE_LEVELS[::1 if rising else -1]))
+
+
+def table_text(rows):
+    return "\n".join(" ".join(f"{value: .8e}" for value in row) for row in rows) + "\n"
+
+
+def scan_rows(vdd, temps, vref=lambda index: 0.6 + 0.01 * index):
+    rows = []
+    for _ in temps:
+        for point in range(sweep.SCAN_POINTS):
+            value = point * sweep.STEP
+            index = point // sweep.POINTS_PER_CODE
+            pins = [vdd * (sweep.gray(index) >> bit & 1) for bit in range(sweep.BITS)]
+            if point % sweep.POINTS_PER_CODE:
+                pins = [0.5 * vdd] * sweep.BITS
+            columns = [vref(index), 0.004, 108e-9, vdd] + pins
+            rows.append([field for column in columns for field in (value, column)])
+    return rows
+
+
+def test_read_scan_orders_by_code(tmp_path):
+    (tmp_path / "scan.txt").write_text(table_text(scan_rows(3.3, (27.0, 105.0))))
+    arrays, outside = sweep.read_scan(tmp_path, (27.0, 105.0), (3.3,))
+    assert outside == []
+    assert arrays["vref"].shape == (1, 2, sweep.CODES)
+    # code 2 is index 3 in Gray order
+    assert arrays["vref"][0, 1, 2] == pytest.approx(0.63)
+
+
+def test_read_scan_flags_dead_points(tmp_path):
+    (tmp_path / "scan.txt").write_text(table_text(scan_rows(3.3, (27.0,), vref=lambda index: 0.02)))
+    _, outside = sweep.read_scan(tmp_path, (27.0,), (3.3,))
+    assert len(outside) == sweep.SCAN_POINTS
+
+
+@pytest.mark.parametrize("damage", ["short", "supply", "pins"])
+def test_read_scan_rejects(tmp_path, damage):
+    rows = scan_rows(3.3, (27.0,))
+    if damage == "short":
+        rows = rows[:-1]
+    elif damage == "supply":
+        rows[5][7] = 3.0
+    else:
+        rows[sweep.POINTS_PER_CODE][9] = 1.2
+    (tmp_path / "scan.txt").write_text(table_text(rows))
+    with pytest.raises(sweep.SweepError):
+        sweep.read_scan(tmp_path, (27.0,), (3.3,))

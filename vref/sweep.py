@@ -1,0 +1,300 @@
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .measure import in_window
+from .spice import read_measures, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "vref_top.spice"
+
+BITS = 6
+CODES = 2 ** BITS
+
+# CODE EDGES
+# Code index n (code n in Gray order) sits at sweep value n, and between two
+# codes the moving pin passes these fractions of the supply. PSP has no voltage
+# limiting, so a DC step that moves a code inverter's output by much more than
+# 0.3 V ends in NaN and ngspice finds that point again from zero. The inverters
+# switch at 0.45 to 0.47 of the supply at every corner, hence the dense run from
+# 0.43 to 0.49. POINTS_PER_CODE must be a power of two, so that the sweep lands
+# on every code exactly.
+EDGE_LEVELS = ((0.16, 0.26, 0.34, 0.39, 0.415)
+               + tuple(round(0.43 + 0.003 * step, 3) for step in range(21))
+               + (0.50, 0.52, 0.56, 0.63, 0.76))
+POINTS_PER_CODE = len(EDGE_LEVELS) + 1
+STEP = 1.0 / POINTS_PER_CODE
+SCAN_POINTS = (CODES - 1) * POINTS_PER_CODE + 1
+
+# PICKED-CODE SWEEPS
+SCAN_TEMPS = (27.0, 105.0)
+SWEEP_TEMPS = np.arange(-40.0, 105.0 + 1, 5.0)
+SWEEP_VDDS = np.round(np.arange(2.7, 3.6 + 0.05, 0.1), 2)
+POWERUP_S = 400e-6
+POWERUP_AGREEMENT_V = 1e-3
+PIN_TOLERANCE_V = 1e-3
+
+SAVED = ("v(vref)", "v(x1.st)", "i(v.x1.vsense_iu)", "v(supply)") + tuple(
+    f"v(d{bit})" for bit in range(BITS))
+COLUMNS = ("vref", "st", "iu", "supply") + tuple(f"d{bit}" for bit in range(BITS))
+
+ERROR_LINE = re.compile(r"^(error|.*doAnalyses:|.*simulation\(s\) aborted|.*timestep too small)",
+                        re.IGNORECASE)
+
+
+class SweepError(RuntimeError):
+    """A deck, a run or a table that cannot give a trustworthy figure."""
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+# DECK
+
+def pin_corners(bit):
+    """(sweep value, level) corners of one code pin along the scan."""
+    corners = [(0.0, gray(0) >> bit & 1)]
+
+    def add(value, level):
+        if value > corners[-1][0]:
+            corners.append((value, level))
+
+    for index in range(CODES - 1):
+        before, after = gray(index) >> bit & 1, gray(index + 1) >> bit & 1
+        if before == after:
+            continue
+        add(index, before)
+        levels = EDGE_LEVELS if after else EDGE_LEVELS[::-1]
+        for step, level in enumerate(levels, 1):
+            add(index + step * STEP, level)
+        add(index + 1, after)
+    add(CODES - 1, gray(CODES - 1) >> bit & 1)
+    return corners
+
+
+def pin_source(bit):
+    pairs = [f"{value:.10g}, {level:g}" for value, level in pin_corners(bit)]
+    rows = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    body = ",\n+ ".join(rows)
+    return f"Bd{bit} pin{bit} 0 v = v(supply) * pwl(v(code),\n+ {body})\nRd{bit} pin{bit} D{bit} 1k"
+
+
+def bench_netlist(header, netlist, vdd):
+    top = "" if re.search(r"^\s*\.subckt\s+vref_top\b", Path(netlist).read_text(), re.I | re.M) \
+        else f".include {TOP}"
+    pins = "\n".join(pin_source(bit) for bit in range(BITS))
+    return f"""VREF code scan
+.include {header}
+.include {netlist}
+{top}
+
+* SUPPLY AND CODE PINS
+Vsupply supply 0 dc {vdd:g} pwl(0 0 10u {vdd:g})
+Rsupply supply VDD 10
+Vcode code 0 dc 0
+{pins}
+
+X1 VDD 0 D0 D1 D2 D3 D4 D5 VREF vref_top
+Cload VREF 0 10p
+"""
+
+
+def scan_control(temps, vdds):
+    """Control lines that scan every code at each supply and temperature.
+
+    Each scan is its own analysis, so it starts from a fresh operating point
+    at code 0. The plot of scan i is kept in the variable scan<i>, with VREF
+    as vref_scan.
+    """
+    saved = " ".join(SAVED)
+    lines = []
+    run = 0
+    for vdd in vdds:
+        lines.append(f"alter vsupply dc = {vdd:g}")
+        for temp in temps:
+            lines += [f"dc vcode 0 {CODES - 1} {STEP:.10g} temp {temp:g} {temp:g} 1",
+                      f"wrdata scan.txt {saved}",
+                      "let vref_scan = v(vref)",
+                      f"set scan{run} = $curplot"]
+            run += 1
+    return lines
+
+
+def trim_control(vdd):
+    """Pick the code of least |chord slope| in the 27/105 C scan, then sweep
+    temperature and supply at that code and power it up."""
+    saved = " ".join(SAVED)
+    gray_codes = " ".join(str(gray(index)) for index in range(CODES))
+    return [
+        "* PICK",
+        f"compose gray_codes values {gray_codes}",
+        "let index = 0",
+        "let best_slope = 1e9",
+        f"let best_code = {CODES}",
+        "let best_index = 0",
+        f"while index < {CODES}",
+        f"  let cold = {{$scan0}}.vref_scan[{POINTS_PER_CODE} * index]",
+        f"  let hot = {{$scan1}}.vref_scan[{POINTS_PER_CODE} * index]",
+        "  let slope = abs(hot - cold)",
+        "  let code = gray_codes[index]",
+        "  if (slope < best_slope) | ((slope = best_slope) & (code < best_code))",
+        "    let best_slope = slope",
+        "    let best_code = code",
+        "    let best_index = index",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        'echo "picked_code = $&best_code"',
+        "alter vcode dc = $&best_index",
+        "",
+        "* POWER-UP AT THE PICKED CODE",
+        "* A supply of 0 V at the initial operating point starts the transient dead.",
+        "* Gear order 2 stops on some mismatch samples with a NaN during the ramp,",
+        "* so the power-up runs at order 1.",
+        "alter vsupply dc = 0",
+        "option maxord=1",
+        f"tran 1u {POWERUP_S:g}",
+        f"meas tran powerup_iu find i(v.x1.vsense_iu) at={POWERUP_S:g}",
+        f"meas tran powerup_st find v(x1.st) at={POWERUP_S:g}",
+        f"meas tran powerup_vref find v(vref) at={POWERUP_S:g}",
+        "",
+        "* TEMPERATURE AND SUPPLY AT THE PICKED CODE",
+        "* A DC sweep ends each point at the first step below reltol, which trails the",
+        "* last point by up to 20 uV at 1e-4. These sweeps are short, so they run tighter.",
+        "option reltol=1e-6",
+        f"alter vsupply dc = {vdd:g}",
+        f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
+        f"wrdata temp.txt {saved}",
+        f"dc vsupply {SWEEP_VDDS[0]:g} {SWEEP_VDDS[-1]:g} {SWEEP_VDDS[1] - SWEEP_VDDS[0]:.10g}",
+        f"wrdata vsupply.txt {saved}",
+    ]
+
+
+def write_deck(path, header, netlist, vdd, temps=SCAN_TEMPS, vdds=None, trim=True):
+    """Write the scan deck, with the trim search after it when trim is set."""
+    vdds = (vdd,) if vdds is None else tuple(vdds)
+    if trim and (tuple(temps) != SCAN_TEMPS or vdds != (vdd,)):
+        raise SweepError(f"the trim search needs the scan at {SCAN_TEMPS} C and {vdd} V alone")
+    for name in ("scan.txt", "temp.txt", "vsupply.txt"):
+        (Path(path).parent / name).unlink(missing_ok=True)
+
+    control = ["set appendwrite", f"save {' '.join(SAVED)}", "", "* CODE SCAN"]
+    control += scan_control(temps, vdds)
+    if trim:
+        control += [""] + trim_control(vdd)
+    Path(path).write_text(bench_netlist(header, netlist, vdd)
+                          + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+# RUN
+
+def run(deck):
+    """Run ngspice on a deck in its own folder. Returns the log and the CPU seconds."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                  stdout=output, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    text = log.read_text()
+    if finished.returncode != 0:
+        raise SweepError(f"ngspice exited with {finished.returncode}, log in {log}")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line.strip())]
+    if errors:
+        raise SweepError("ngspice reported: " + "; ".join(errors[:5]))
+    return text, seconds
+
+
+def restarts(log_text):
+    """Operating points that ngspice had to find again from zero."""
+    return log_text.count("Starting dynamic gmin stepping")
+
+
+# TABLES
+
+def decode(points):
+    """Code on the pins at each point, or -1 where a pin is not at a rail."""
+    supply = points["supply"]
+    code = np.zeros(supply.size, dtype=int)
+    for bit in range(BITS):
+        pin = points[f"d{bit}"]
+        high = np.abs(pin - supply) <= PIN_TOLERANCE_V
+        low = np.abs(pin) <= PIN_TOLERANCE_V
+        code[~(high | low)] = -1
+        code[code >= 0] += (high << bit)[code >= 0]
+    return code
+
+
+def outside_window(points, label):
+    """One message for each point outside the self-biased window."""
+    messages = []
+    for index in range(points["vref"].size):
+        iu_na, st, vref = points["iu"][index] * 1e9, points["st"][index], points["vref"][index]
+        if not in_window(iu_na, st, vref):
+            messages.append(f"{label} point {index} outside the window: "
+                            f"iu {iu_na:.2f} nA, st {st:.4f} V, vref {vref:.4f} V")
+    return messages
+
+
+def read_scan(folder, temps, vdds):
+    """Read the scan back as arrays indexed [supply, temperature, code].
+
+    Every point of the scan, the edges included, is held to the window.
+    Returns the arrays and the window messages.
+    """
+    table = read_table(Path(folder) / "scan.txt", ("sweep",) + COLUMNS)
+    runs = len(vdds) * len(temps)
+    if table["sweep"].size != runs * SCAN_POINTS:
+        raise SweepError(f"scan has {table['sweep'].size} points, expected {runs * SCAN_POINTS}")
+    planned = np.tile(np.arange(SCAN_POINTS) * STEP, runs)
+    if np.any(np.abs(table["sweep"] - planned) > 1e-9):
+        raise SweepError("scan points are not the planned ones")
+    supplies = np.repeat(np.asarray(vdds, dtype=float), len(temps) * SCAN_POINTS)
+    if np.any(np.abs(table["supply"] - supplies) > 1e-6):
+        raise SweepError("the scan did not run at the planned supplies")
+
+    rows = (np.arange(runs)[:, None] * SCAN_POINTS
+            + np.arange(CODES)[None, :] * POINTS_PER_CODE).ravel()
+    codes = [gray(index) for index in range(CODES)]
+    at_codes = {name: column[rows] for name, column in table.items()}
+    if np.any(decode(at_codes) != np.tile(codes, runs)):
+        raise SweepError("the code pins do not hold the scan's codes at its code points")
+
+    order = np.argsort(codes)
+    shape = (len(vdds), len(temps), CODES)
+    arrays = {name: column.reshape(shape)[:, :, order] for name, column in at_codes.items()}
+    return arrays, outside_window(table, "scan")
+
+
+def read_sweep(path, planned, code, vdd=None):
+    """Read a temperature or supply sweep at one code and check its points.
+
+    With vdd given, the supply must stay there (a temperature sweep); without,
+    the supply must follow the planned values (a supply sweep).
+    """
+    table = read_table(path, ("sweep",) + COLUMNS)
+    planned = np.asarray(planned, dtype=float)
+    if table["sweep"].size != planned.size or np.any(np.abs(table["sweep"] - planned) > 1e-6):
+        raise SweepError(f"{Path(path).name}: points {table['sweep']} are not the planned ones")
+    supplies = planned if vdd is None else np.full(planned.size, vdd)
+    if np.any(np.abs(table["supply"] - supplies) > 1e-6):
+        raise SweepError(f"{Path(path).name}: the supply is not the planned one")
+    if np.any(decode(table) != code):
+        raise SweepError(f"{Path(path).name}: the code pins do not hold code {code}")
+    return table, outside_window(table, Path(path).stem)
+
+
+def read_powerup(log_text):
+    """The power-up point, each measure printed exactly once."""
+    names = ("powerup_iu", "powerup_st", "powerup_vref")
+    measures = read_measures(log_text, require=names, repeats=True)
+    for name in names:
+        if len(measures[name]) != 1:
+            raise SweepError(f"{name} printed {len(measures[name])} times")
+    return {key: np.array(measures[name]) for key, name in zip(("iu", "st", "vref"), names)}
