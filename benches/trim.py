@@ -40,7 +40,7 @@ def evaluate(folder, log_text, vdd):
         for problem in problems[:10]:
             print(problem)
         if len(problems) > 10:
-            print(f"and {len(problems) - 10} more points outside the window")
+            print(f"and {len(problems) - 10} more")
         return None
 
     result = trim(v27, v105, temps["sweep"], temps["vref"], line["sweep"], line["vref"])

@@ -53,7 +53,7 @@ Plan review
    * - R8
      - 63 trim runs with a transient per point exceed the CI time.
      - medium
-     - One ngspice process per corner and sample. The power-up transient seeds the DC points, each DC point starts from node targets that are then released, and codes are stepped with alter. A trim run costs 13 to 19 CPU seconds of ngspice.
+     - One ngspice process per corner and sample. The code scans at 27 and 105 C and the temperature and supply sweeps at the picked code are DC analyses that carry their solution from point to point, and name no net inside vref_top but st and the I_u sense. A power-up transient at the picked code must reach the same VREF. A trim run costs 11.5 to 20.2 CPU seconds of ngspice over the 21 runs at each of ss_cold and ff_hot (``signoff sim signoff/vref.toml trim --corner ss_cold --samples 20``, and the same at ff_hot).
      - CI run time in the README. The whole ``.ci/run`` on a clean clone, after the mismatch bench moved to code 14, took 2 min 46 s on 8 cores.
    * - R9
      - The line regulation budget was ten times too strict and invited cascodes.

@@ -8,8 +8,7 @@ import numpy as np
 from .measure import in_window
 from .spice import read_measures, read_table
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "cells" / "vref_top.spice"
+TOP = Path(__file__).resolve().parent.parent / "cells" / "vref_top.spice"
 
 BITS = 6
 CODES = 2 ** BITS
@@ -29,7 +28,7 @@ POINTS_PER_CODE = len(EDGE_LEVELS) + 1
 STEP = 1.0 / POINTS_PER_CODE
 SCAN_POINTS = (CODES - 1) * POINTS_PER_CODE + 1
 
-# PICKED-CODE SWEEPS
+# TRIM SEARCH
 SCAN_TEMPS = (27.0, 105.0)
 SWEEP_TEMPS = np.arange(-40.0, 105.0 + 1, 5.0)
 SWEEP_VDDS = np.round(np.arange(2.7, 3.6 + 0.05, 0.1), 2)
@@ -153,10 +152,10 @@ def trim_control(vdd):
         "",
         "* POWER-UP AT THE PICKED CODE",
         "* A supply of 0 V at the initial operating point starts the transient dead.",
-        "* Gear order 2 stops on some mismatch samples with a NaN during the ramp,",
-        "* so the power-up runs at order 1.",
+        "* At reltol 1e-4 the ramp ends in a NaN on some mismatch samples, so the",
+        "* power-up runs at 1e-5.",
         "alter vsupply dc = 0",
-        "option maxord=1",
+        "option reltol=1e-5",
         f"tran 1u {POWERUP_S:g}",
         f"meas tran powerup_iu find i(v.x1.vsense_iu) at={POWERUP_S:g}",
         f"meas tran powerup_st find v(x1.st) at={POWERUP_S:g}",

@@ -65,7 +65,7 @@ The open rows and the parts not built yet are listed in signoff/pending. The tri
 
 The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, then `signoff run signoff/vref.toml`, then prints the open items of signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, which is the state of this first cut.
 
-`make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C and the box TC.
+`make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the residual curvature at the chosen code and its slope step to the neighbouring codes.
 
 The CI entry point is `.ci/run`. It installs pytest and numpy from PyPI (and make and patch from Debian where they are missing) and calls `make test`. A run of `.ci/run` on a clean clone with an empty HOME, after the mismatch bench moved to code 14, took 2 min 46 s on 8 cores (signoff itself 164 s), most of it the 63 trim runs and the 12 slow start-up runs. The figures in the table above are those of that run.
 
@@ -75,7 +75,7 @@ The CI entry point is `.ci/run`. It installs pytest and numpy from PyPI (and mak
 |---|---|
 | cells/ | the leaf cells and vref_top, SPICE |
 | benches/ | ngspice decks and the trim command bench |
-| vref/ | Python: ngspice output parsing, trim search, box TC and line regulation |
+| vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit and line regulation |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | design review table and design failures |
