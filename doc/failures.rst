@@ -62,7 +62,7 @@ TC after trim above 150 ppm/C on some samples
 
 The first cut trimmed to 133 to 145 ppm/C at the three corners and 98 to 164 ppm/C over the 60 mismatch samples, 9 of which exceeded 150 ppm/C (`make test`, tc_trimmed). This was the first recorded attempt on the row.
 
-Cause: the curvature is the diode's own V_T0(T) at a constant inversion level, not the bend of I_u. A DC sweep of the first-cut circuit from -40 to 105 C at tt gave a quadratic term of -1.64, -1.67 and -1.72 uV/C2 at codes 0, 14 and 63 (FIRSTCUT_RUN). The diode's sensitivity to its inversion level grows about four times from code 0 to code 63, so a bend of the inversion level would have grown the curvature with the code, and it does not. I_u bends (a quadratic term near -1 in ln I_u against ln T), but the diode's I_SQ bends with it, and their ratio stays constant. The trim at 27 and 105 C leaves 9715 |c| of a curvature c at -40 C, 16 mV here. A diode fed with a pure power law of temperature trims to 10 to 14 ppm/C, since its inversion level then bows upwards by the bend that I_SQ lacks.
+Cause: the curvature is the diode's own V_T0(T) at a constant inversion level, not the bend of I_u. A DC sweep of the first-cut circuit from -40 to 105 C at tt gave a quadratic term of -1.64, -1.67 and -1.72 uV/C2 at codes 0, 14 and 63 (the slope and trim benches of commit 1a67d57 run on the first-cut cells of commit 0af73f6 with `signoff sim signoff/vref.toml slope trim --corner tt --schematic`). The diode's sensitivity to its inversion level grows about four times from code 0 to code 63, so a bend of the inversion level would have grown the curvature with the code, and it does not. I_u bends (a quadratic term near -1 in ln I_u against ln T), but the diode's I_SQ bends with it, and their ratio stays constant. The trim at 27 and 105 C leaves 9715 |c| of a curvature c at -40 C, 16 mV here. A diode fed with a pure power law of temperature trims to 10 to 14 ppm/C, since its inversion level then bows upwards by the bend that I_SQ lacks.
 
 The sample spread came from the generator. Runs with mismatch in one group of devices at a time moved the curvature only through I_u, by about 3.7 uV/C2 for each unit of ln I_u, with the PMOS mirror XP1 to XP3 in the lead.
 
