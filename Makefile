@@ -25,7 +25,7 @@ rules:
 	$(PYTHON) layout/rules.py build/gds/vref_core.gds vref_core
 
 # Crossings of the supply, temperature and passive corners, run once outside CI
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml crossing startup_fast slope loop -j 8
 
 netlists:

@@ -27,7 +27,7 @@ Rhigh5 supply63 H5 1k
 X63 VDD63 0 H0 H1 H2 H3 H4 H5 VREF63 vref_top
 Cload63 VREF63 0 10p
 
-.option chgtol=1e-16
+.option chgtol=1e-16 abstol=1e-13
 
 .control
 * The pull-up current is read on the last device of the stack in the kit's wrapper.

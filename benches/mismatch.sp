@@ -17,9 +17,9 @@ Rd5 0 D5 1k
 X1 VDD 0 D0 D1 D2 D3 D4 D5 VREF vref_top
 Cload VREF 0 10p
 
-* The generator snaps on within a microsecond once the injector fires. A tight
-* charge tolerance and a 0.5 us step limit carry the solver through it.
-.option chgtol=1e-16
+* The generator snaps on within a microsecond once the injector fires. Tight charge
+* and current tolerances and a 0.5 us step limit carry the solver through it.
+.option chgtol=1e-16 abstol=1e-13
 
 .control
 save v(vref) v(x1.st) i(v.x1.vsense_iu)

@@ -28,9 +28,10 @@ Rhigh5 supply63 H5 1k
 X63 VDD63 0 H0 H1 H2 H3 H4 H5 VREF63 vref_top
 Cload63 VREF63 0 10p
 
-* The start-up snaps near 0.9 V of supply. A tighter charge tolerance and a
-* 0.5 us step limit keep the solver from stopping there with timestep too small.
-.option chgtol=1e-16
+* The start-up snaps near 0.9 V of supply. Tighter charge and current tolerances
+* (the pull-up carries tens of nA) and a 0.5 us step limit keep the solver from
+* stopping there with timestep too small.
+.option chgtol=1e-16 abstol=1e-13
 
 .control
 save v(vref0) v(vref63) v(x0.st) v(x63.st) i(v.x0.vsense_iu) i(v.x63.vsense_iu)
