@@ -3,7 +3,7 @@ Crossings
 
 The three sign-off corners pair the slow process with low supply and cold, and the fast process with high supply and heat. The specification's ranges also allow the other pairings, so each block's shortest bench was run once at them, outside CI. The corners are in benches/crossings.toml, and ``make crossings`` runs them all on the extracted core, with vref_start and vref_buf as schematics. Every point below held the bench's window (I_u 50 to 200 nA, st below 0.1 V, VREF 0.5 to 1.6 V).
 
-The figures are from ``make crossings`` at commit CROSSINGS_COMMIT.
+The figures are from ``make crossings`` at commit 6cca1f2.
 
 .. list-table::
    :header-rows: 1

@@ -82,4 +82,4 @@ The residual curvature at the trim code is still about -1 uV/C2, so the trimmed 
 Supply and trim transients stopped with timestep too small
 ----------------------------------------------------------
 
-With the resized generator, the supply bench and the trim bench's power-up transient stopped about 1 us into the supply ramp, where the injector fires. The supply and mismatch benches now use the start-up benches' settings (chgtol = 1e-16, a 0.5 us step limit). The circuit is unchanged.
+With the resized generator, the supply bench and the trim bench's power-up transient stopped about 1 us into the supply ramp, where the injector fires. On the extracted core the trim's power-up failed on 6 of the 20 ss_cold samples (`make test` at commit ae09b37), and the crossing run at ss, 3.6 V, -40 C stopped the same way in the start-up benches. Every transient deck and the trim's power-up now use chgtol = 1e-16, abstol = 1e-13 and a 0.5 us step limit. With them the 20 ss_cold samples of the trim and every crossing completed. The circuit is unchanged.
