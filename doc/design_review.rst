@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second review of the plan followed. This table keeps the findings, what was done about each and the run or test that covers it. Severity is the review's. Figures name the command that made them and are schematic figures.
+The plan was reviewed before design work began. The first cut then had a review of its own, and the amended plan (curvature correction, the drawn core, the trim sweep and the crossings) a second one. These tables keep the findings, what was done about each and the run or test that covers it. Severity is the review's. Unless a figure names another run, it comes from ``make test`` at commit 5f7fbbe, on the extracted core with vref_start and vref_buf as schematics, and is the worst over the corners tt, ss_cold and ff_hot.
 
 Plan review
 -----------
@@ -18,48 +18,86 @@ Plan review
    * - R1
      - A single 0.3/10 um PMOS pull-up carries about 2.4 uA against a 100 nA pull-down, so the injector never releases and VREF follows the supply.
      - high
-     - The pull-up is a stack of 32 such devices, 95 nA at tt and 3.3 V (crossing run ``--corner tt``) and 134 nA (ss) and 155 nA (ff) at 3.6 V and -40 C (the crossing run named beside). The release device on g2 sinks several I_u, so st stays near 6 mV at 3.6 V and -40 C.
-     - Crossing run ``signoff sim signoff/vref.toml crossing --corner ss_cold,ff_hot --at vdd=3.6 --at temp=-40``: st 6.4 mV at ss and ff, I_u 80 nA (ss) and 95 nA (ff), VREF 0.719 and 1.277 V (ss), 0.633 and 1.197 V (ff) at codes 0 and 63. line_regulation row, 6.74 mV/V worst.
+     - The pull-up is a stack of 32 such devices, 134 nA (ss) and 155 nA (ff) at 3.6 V and -40 C. The release device on g2 sinks several I_u, so st stays at 4.3 mV there.
+     - Crossing runs ss_3v6_cold and ff_3v6_cold (``make crossings``, table in the crossings note). line_regulation row, 6.14 mV/V.
    * - R2
      - A dead or half-started generator passes the supply and start-up benches.
      - high
-     - Every bench holds each self-biased point to I_u of 50 to 200 nA (read on the Vsense_iu source in vref_top), st below 0.1 V and VREF of 0.5 to 1.6 V, and prints no figure outside it. Start-up error is taken against the value 500 us later, held to the same window.
-     - Planted fault tests/faults/injector_open.patch, listed as a [[fault]] that must fail startup_fast_ramp. With it the transient leaves I_u near 37 pA and st at 3.3 V, and no figure is printed.
+     - Every bench holds each self-biased point to I_u of 50 to 200 nA (read on the Vsense_iu source in vref_top), st below 0.1 V and VREF of 0.5 to 1.6 V, and prints no figure outside it. Start-up error is taken against the value 500 us later, held to the same window. The trim bench's DC points reach the running state even with a dead start-up, so its power-up transient must land within 1 mV of the DC point.
+     - Planted fault tests/faults/injector_open.patch, listed as a [[fault]] that must fail startup_fast_ramp. It is caught at every corner.
    * - R3
      - K units in weak inversion give 4 % current sigma and push output sigma past 8 mV.
      - high
-     - K units and generator mirrors are W 1 um, L 8 um at i near 60, pbias comes from an 8-unit reference, and each K unit is its own instance.
-     - output_sigma row, 7.52 mV over 30 samples at tt and code 14 (``make test``).
+     - K units and generator mirrors are W 1 um, L 16 um at i near 70, pbias comes from an 8-unit reference, and each K unit is its own instance.
+     - output_sigma row, 2.85 mV over 30 samples at tt and code 19.
    * - R4
      - Extracted rows could be judged on the schematic, and a model could be compared on its own fit points.
      - medium
-     - Not built yet. The drawn core and the model stand in signoff/pending.
-     - signoff/pending rows core-layout and model.
+     - vref_core has its layout key in signoff/vref.toml, so every bench simulates its extracted netlist. The model is not built yet.
+     - The vref.toml run notes that only vref_start and vref_buf are simulated from SPICE. signoff/pending rows model and model_agreement.
    * - R5
      - The buffer offset budget left out the NMOS mirror load.
      - medium
      - The load is 2 units in series at i near 40, with a gm/I below the pair's, and Cc is 4.5 pF.
-     - output_sigma row (7.52 mV) and buffer_phase_margin row (76.6 degrees worst, at ff_hot), both from ``make test``.
+     - output_sigma row (2.85 mV) and buffer_phase_margin row (76.7 degrees).
    * - R6
      - At ss, 2.7 V, 105 C the pair and the K array lose headroom near the top of the output range.
      - medium
-     - Pair in moderate inversion (S = 3). At ss, 2.7 V, 105 C, VREF at code 63 is 1.463 V, the tail keeps 0.37 V across it and the K units with their switches 1.24 V.
-     - Crossing run ``signoff sim signoff/vref.toml crossing --corner ss_cold --at vdd=2.7 --at temp=105``. slope_positive at ss_cold, 1.35 mV/C.
+     - Pair in moderate inversion (S = 3). At ss, 2.7 V, 105 C, VREF at code 63 is 1.469 V, the tail keeps 0.37 V across it and the K units with their switches 1.23 V.
+     - Crossing run ss_2v7_hot. slope_positive row, 0.913 mV/C.
    * - R7
      - pbias and the generator lines settle more slowly than the plan estimated.
      - medium
-     - pbias is driven by the 8 I_u reference, the buffer has its own nbias branch, and the M1 branch takes 8 I_u to charge the large g1 line.
-     - startup_fast_ramp, 0.48 % worst, and startup_slow_ramp, 0.0056 % worst, over all corners at -40 and 105 C (``make test``).
+     - pbias is driven by the 8 I_u reference, the buffer has its own nbias branch, the M1 branch takes 8 I_u to charge the large g1 line, and the M3 branch takes 4 I_u into a 6-unit stack so that g2 settles within microseconds.
+     - startup_fast_ramp, 0.295 % worst, and startup_slow_ramp, 0.0108 % worst, over all corners at -40 and 105 C.
    * - R8
      - 63 trim runs with a transient per point exceed the CI time.
      - medium
-     - One ngspice process per corner and sample. The code scans at 27 and 105 C and the temperature and supply sweeps at the picked code are DC analyses that carry their solution from point to point, and name no net inside vref_top but st and the I_u sense. A power-up transient at the picked code must reach the same VREF. A trim run costs 11.5 to 20.2 CPU seconds of ngspice over the 21 runs at each of ss_cold and ff_hot (``signoff sim signoff/vref.toml trim --corner ss_cold --samples 20``, and the same at ff_hot).
-     - CI run time in the README. The whole ``.ci/run`` on a clean clone, after the mismatch bench moved to code 14, took 2 min 46 s on 8 cores.
+     - One ngspice process per corner and sample. The code scans at 27 and 105 C and the temperature and supply sweeps at the picked code are DC analyses that carry their solution from point to point, and name no net inside vref_top but st and the I_u sense. A trim run costs 47 to 74 CPU seconds of ngspice on the extracted core, above the plan's 30 s, because the extraction has one device for each unit finger (414 against about 150 in the schematic).
+     - CI run time in the README.
    * - R9
      - The line regulation budget was ten times too strict and invited cascodes.
      - low
      - Budget of 17 % of diode current per volt. No cascode is used.
-     - line_regulation row, 6.74 mV/V worst (``make test``).
+     - line_regulation row, 6.14 mV/V.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The trimmed TC missed 150 ppm/C on 9 of 60 samples, and the first analysis blamed the bend of I_u. The quadratic term is -1.64, -1.67 and -1.72 uV/C2 at codes 0, 14 and 63 (the run named in the design failures note, section "TC after trim above 150 ppm/C on some samples"), so it is the diode's V_T0 curvature at a constant inversion level.
+     - high
+     - The design failures note was corrected. The generator was resized so that I_u rises less than I_SQ when cold, which takes the quadratic term at the trim code to -0.97 uV/C2 at tt.
+     - The slope bench prints the quadratic term at codes 0 and 63 and the trim bench at the picked code, held by the stretch row curvature_trimmed. tc_trimmed row, 93.7 ppm/C worst over 60 samples.
+   * - F2
+     - The trim picks by the 27 to 105 C chord, so quantisation alone spanned 123 to 150 ppm/C at the first cut's curvature.
+     - medium
+     - The zero-slope code moved from 14 to 19, where the slope step is 0.027 to 0.030 mV/C, within 0.035 mV/C.
+     - step_mv_per_c printed by the trim bench at every corner and sample.
+   * - F3
+     - Output sigma was 7.52 mV against 8 mV, and 30 samples estimate a sigma only to about 13 %.
+     - medium
+     - The PMOS unit became W 1 um, L 16 um, XP3 became 4 units, M1 4 by 16 units and M4 4 by 2 units.
+     - output_sigma row, 2.85 mV.
+   * - F4
+     - After a 10 us ramp, I_u overshoots as the injector fires and VREF creeps back, leaving 0.48 % at 60 us.
+     - medium
+     - The slow pole was the g2 line charged by one unit. The 4-unit M3 branch into a 6-unit stack settles it within microseconds.
+     - startup_fast_ramp, 0.295 % worst.
+   * - F5
+     - The trim bench parsed the netlist to hold every node, which an extracted netlist with other net names would break.
+     - medium
+     - The bench is DC sweeps that carry their solution and name no net inside the core.
+     - The trim bench runs on the extracted core in every signoff run of vref.toml.
 
 Second review
 -------------
@@ -73,8 +111,33 @@ Second review
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - C1
+     - The log-convex mixture was overstated by 2x and left out the shift of the mean exponent, so a falling mixture fails slope_positive and a rising one moves the trim code and VREF at code 63.
+     - high
+     - Not built. The generator resize alone brought every one of the 60 samples under 120 ppm/C, so the log-convex bias waits until the drawn core is signed off, for the 60 ppm/C aim.
+     - tc_trimmed_stretch and curvature_trimmed stretch rows, printed and missed (93.7 ppm/C, -1.30 uV/C2).
+   * - C2
+     - Generator sizing and the diode's operating point cannot carry the whole correction.
+     - high
+     - Confirmed. Sizing took the quadratic term at the trim code from -1.67 to -0.97 uV/C2 at tt. Sizings that went further sat near the loop's runaway point and spread to 165 ppm/C over 12 samples in scratch runs (section "Generator resized for curvature, sigma and start-up" of the design failures note). S at the trim code is 0.219 V (from VREF at codes 18 and 20 in the trim bench's 27 C scan at tt), above 0.20 V, after the generator's mismatch was cut first (output sigma 2.85 mV).
+     - tc_trimmed and output_sigma rows. The scratch sizing runs are described in the design failures note.
+   * - C3
+     - A correction summed into the K array's gate line enters the generator's loop.
+     - medium
+     - No correction current is built. When it is, it gets its own K gate line with a reference of 8 or more units.
+     - None yet.
+   * - C4
+     - The TC budget was short by about 3 mV (leftover chord slope and curvature spread).
+     - medium
+     - The slope step at the trim code is 0.027 to 0.030 mV/C. The quadratic term spreads from -1.30 to -0.60 uV/C2 over the corners and samples, which the budget's 0.4 uV/C2 target does not yet reach.
+     - tc_trimmed row and the curvature_trimmed stretch row.
+   * - C5
+     - A correction stuck at zero passes every window, and exchanging the drains of identical K units changes nothing that LVS compares.
+     - medium
+     - No correction is built, so its fault comes with it. The layout fault exchanges the drains of an M1 finger and a diode finger.
+     - [[fault]] tests/faults/core_drain_swap.patch in signoff/vref_core.toml, caught by lvs.
    * - S1
      - The common-centroid arrays interleave the diode with M1 to M4 and the K units with the generator's mirror reference, so no drawn leaf holds vref_diode, vref_gen or vref_kdac alone and LVS of each leaf fails.
      - medium
-     - Not built yet. The drawn core will be one leaf, vref_core, with one layout, one analog configuration and one extracted netlist, and vref_gen, vref_diode and vref_kdac as subcircuits inside it. Until then the five schematic leaves stay listed in signoff/vref.toml.
-     - signoff/pending row core-layout.
+     - The drawn core is one leaf, vref_core, with one layout, one analog configuration and one extracted netlist, and vref_gen, vref_diode and vref_kdac as subcircuits inside it.
+     - signoff/vref_core.toml (DRC, LVS, extraction and the core bench at three corners).

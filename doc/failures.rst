@@ -64,18 +64,18 @@ The first cut trimmed to 133 to 145 ppm/C at the three corners and 98 to 164 ppm
 
 Cause: the curvature is the diode's own V_T0(T) at a constant inversion level, not the bend of I_u. A DC sweep of the first-cut circuit from -40 to 105 C at tt gave a quadratic term of -1.64, -1.67 and -1.72 uV/C2 at codes 0, 14 and 63 (the slope and trim benches of commit 1a67d57 run on the first-cut cells of commit 0af73f6 with `signoff sim signoff/vref.toml slope trim --corner tt --schematic`). The diode's sensitivity to its inversion level grows about four times from code 0 to code 63, so a bend of the inversion level would have grown the curvature with the code, and it does not. I_u bends (a quadratic term near -1 in ln I_u against ln T), but the diode's I_SQ bends with it, and their ratio stays constant. The trim at 27 and 105 C leaves 9715 |c| of a curvature c at -40 C, 16 mV here. A diode fed with a pure power law of temperature trims to 10 to 14 ppm/C, since its inversion level then bows upwards by the bend that I_SQ lacks.
 
-The sample spread came from the generator. Runs with mismatch in one group of devices at a time moved the curvature only through I_u, by about 3.7 uV/C2 for each unit of ln I_u, with the PMOS mirror XP1 to XP3 in the lead.
+The sample spread came from the generator. Scratch runs at tt with mismatch in one group of devices at a time (the kit's mm_ok = 0 on the others, 10 to 12 samples each) moved the curvature only through I_u, by about 3.7 uV/C2 for each unit of ln I_u, with the PMOS mirror XP1 to XP3 in the lead.
 
 Fix: the generator resize below, the second recorded attempt.
 
 Generator resized for curvature, sigma and start-up
 ---------------------------------------------------
 
-The generator's own deviation from I_SQ depends on where its loop crosses. Sizings whose crossing sits at higher current in M3 and M4 bend I_u less than I_SQ, which bows the diode's inversion level upwards and takes out part of the curvature. The sizings that went furthest (a bend of I_u near zero) sat close to the loop's runaway point, where I_u and the curvature followed every offset in the generator, and their samples spread to 165 ppm/C. They were dropped.
+The generator's own deviation from I_SQ depends on where its loop crosses. Sizings whose crossing sits at higher current in M3 and M4 bend I_u less than I_SQ, which bows the diode's inversion level upwards and takes out part of the curvature. The sizings that went furthest (a bend of I_u near zero) sat close to the loop's runaway point, where I_u and the curvature followed every offset in the generator. In a scratch run of 12 samples at tt, one of them (M1 2 by 4 units, M2 24 units, M3 10 units in series) spread from 55 to 165 ppm/C. They were dropped.
 
 Two tries on the way failed on start-up. PMOS units of L 16u, or M1 and M4 of four times the area, raised the error after the 10 us ramp from 0.48 % to 1.4 to 4.5 %. Transients showed I_u creeping to its final value over about 40 us after the injector released. The slow pole was the g2 line: M3 was 13 units in series (about 4 pF of gate) and XP3 fed it with one unit, so its time constant was near 12 us before the loop stretched it.
 
-Fix: XP3 became 4 units and M3 6 units in series, which charges g2 eight times faster through a quarter of the gate area. With that, the PMOS units became W 1u L 16u (generator mirror and K units), M1 4 in series by 16 units and M4 4 in series by 2 units. On the schematic at tt the error after the 10 us ramp fell to 0.11 % worst, the output sigma to 2.94 mV at code 19, and the trimmed TC to 52 to 77 ppm/C at the three corners and 45 to 96 ppm/C over the 60 samples (`signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --samples 20` at commit 0e3bbbf). I_u rose from 108 to 117 nA and the supply current at code 63 from 12.96 to 14.31 uA. The zero-slope code at tt moved from 14 to 19, where the slope step is 0.027 to 0.030 mV/C.
+Fix: XP3 became 4 units and M3 6 units in series, which charges g2 eight times faster through a quarter of the gate area. With that, the PMOS units became W 1u L 16u (generator mirror and K units), M1 4 in series by 16 units and M4 4 in series by 2 units. On the schematic at commit 0e3bbbf, the error after the 10 us ramp fell to 0.11 % worst over the three corners at -40 and 105 C (`signoff sim signoff/vref.toml startup_fast --corner tt,ss_cold,ff_hot --at temp=-40,105`), the output sigma to 2.94 mV at code 19 (`signoff sim signoff/vref.toml mismatch --corner tt`), and the trimmed TC to 52 to 77 ppm/C at the three corners and 45 to 96 ppm/C over the 60 samples (`signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --samples 20`). On the extracted core (`make test` at commit 5f7fbbe) the figures are 0.295 %, 2.85 mV, 52 to 77 ppm/C and 44 to 94 ppm/C. I_u rose from 108 to 117 nA and the supply current at code 63 from 12.96 to 14.31 uA. The zero-slope code at tt moved from 14 to 19, where the slope step is 0.027 to 0.030 mV/C.
 
 The residual curvature at the trim code is still about -1 uV/C2, so the trimmed TC at tt stays above 60 ppm/C. The log-convex bias of the plan is the next step for that aim.
 

@@ -10,9 +10,10 @@ VREF is a MOSFET-only voltage reference with a trimmable temperature slope. It i
                            └══ nbias ═════════════════════┼══════┘
                                                      vref_diode
  VSS ─────────────────────────────────────────────────────┴──────────────────
+           └──────────────── vref_core (drawn) ───────────┘
 ```
 
-The core (vref_gen, vref_kdac and vref_diode) is drawn and passes DRC and LVS on its own, but the rows of the whole circuit still run on the schematic. The behavioural model is still to come.
+The generator, the K mirror DAC and the diode are drawn as one cell, vref_core, because their common-centroid arrays interleave devices of all three. Every bench simulates its extracted netlist (capacitance only). vref_start and vref_buf are schematics with estimated wire loads to the core. The behavioural model is still to come.
 
 ## Pins
 
@@ -27,58 +28,66 @@ The core (vref_gen, vref_kdac and vref_diode) is drawn and passes DRC and LVS on
 
 | Cell | Function |
 |---|---|
-| vref_gen | self-cascode (Oguey type) generator, 8 I_u reference branch for pbias, one I_u branch (nbias) for the buffer |
+| vref_core | the drawn leaf: vref_gen, vref_kdac and vref_diode as subcircuits |
+| vref_gen | self-cascode (Oguey type) generator, an 8-unit reference for pbias, a 4-unit M3 branch and one I_u branch (nbias) for the buffer |
 | vref_start | static start-up, a 32-device PMOS pull-up of about 0.1 uA and an injector on pbias |
-| vref_kdac | 64 PMOS units steered to kout or to VSS by the code, each unit its own instance |
+| vref_kdac | 64 PMOS units (W 1 um, L 16 um) steered to kout or to VSS by the code, each unit its own instance |
 | vref_diode | grounded sg13_hv_nmos diode, 4 in series by 2 in parallel of the generator unit |
 | vref_buf | PMOS-input two-stage Miller buffer, 4.5 pF cap_cmim with a triode MOS in series |
-| vref_top | parent with the five instances, an I_u sense source and estimated wire loads |
+| vref_top | parent with the three leaves, an I_u sense source and estimated wire loads between them |
 
 cells/vref_kdac.spice is typed out by cells/vref_kdac.py (`make netlists`). The other cells are hand-written.
 
+## Layout
+
+![vref_core](doc/vref_core.png)
+
+layout/vref_core.py draws vref_core from the kit's nmosHV and pmosHV cells (`make layout`, into build/gds/vref_core.gds). The lower array holds the 151 NMOS unit fingers of M1 to M4, the release device and the diode in a common-centroid pattern with a dummy ring and three substrate tie strips. The upper array holds the 85 PMOS units of the generator's mirror and the K array, each bit point-symmetric about the centre, in one NWell with a dummy ring. The steering switches and inverters sit above it, with the code pins on the top edge and pbias, st, nbias and kout on the right edge. The cell is 177.8 um by 185.3 um, 32943 um2. The picture is rendered by layout/vref_core_png.py (`make layout-png`).
+
+layout/rules.py measures two of the kit's rules on the built GDS, in addition to the kit's DRC deck: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2. It exits 1 on a violation and 2 on a file it can't read. The farthest N+ point of the core is 19.75 um from a tie.
+
 ## Results
 
-All figures are schematic figures from one run of `make test` (`signoff run signoff/vref.toml`) on the committed cells, over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. Nothing is extracted yet.
+The figures come from one run of `make test` at commit 5f7fbbe over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics.
 
-| Row | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| function_tt, box TC after the 27 and 105 C trim | at most 150 ppm/C | 139.3 ppm/C | tt | met |
-| function_corners | at most 150 ppm/C | 145.0 ppm/C | ss_cold | met |
-| tc_trimmed, 20 mismatch samples at each corner | at most 150 ppm/C | 164.5 ppm/C, 9 of 60 samples above | ss_cold sample 6 | open |
-| slope_negative, code 0 | at most -0.5 mV/C | -0.734 mV/C | ff_hot | met |
-| slope_positive, code 63 | at least 0.5 mV/C | 1.287 mV/C | ff_hot | met |
-| line_regulation, 2.7 to 3.6 V | at most 30 mV/V | 6.74 mV/V | ss_cold | met |
-| supply_current, code 63 | at most 20 uA | 12.96 uA | tt | met |
-| startup_fast_ramp, 10 us ramp, at -40 and 105 C | at most 1 % | 0.48 % | ss_cold, 105 C | met |
-| startup_slow_ramp, 1 ms ramp, at -40 and 105 C | at most 1 % | 0.0056 % | ss_cold, -40 C | met |
-| buffer_phase_margin, codes 0 and 63 | at least 55 deg | 76.6 deg | ff_hot | met |
-| output_sigma, 30 samples, code 14 | at most 8 mV | 7.52 mV | tt | met |
-| model_agreement | at most 3 mV | no model yet | | open |
-| tc_trimmed_stretch (stretch) | at most 60 ppm/C | 164.5 ppm/C | ss_cold sample 6 | missed |
-| line_regulation_stretch (stretch) | at most 10 mV/V | 6.74 mV/V | ss_cold | met |
+| Row | Limit | Result | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt, box TC after the 27 and 105 C trim | at most 150 ppm/C | 74.3 ppm/C | tt | extracted | met |
+| function_corners | at most 150 ppm/C | 76.7 ppm/C | ss_cold | extracted | met |
+| tc_trimmed, 20 mismatch samples at each corner | at most 150 ppm/C | 93.7 ppm/C | ss_cold sample 6 | extracted | met |
+| slope_negative, code 0 | at most -0.5 mV/C | -0.813 mV/C | ff_hot | extracted | met |
+| slope_positive, code 63 | at least 0.5 mV/C | 0.913 mV/C | ff_hot | extracted | met |
+| line_regulation, 2.7 to 3.6 V | at most 30 mV/V | 6.14 mV/V | ss_cold | extracted | met |
+| supply_current, code 63 | at most 20 uA | 14.31 uA | tt | extracted | met |
+| startup_fast_ramp, 10 us ramp, at -40 and 105 C | at most 1 % | 0.295 % | tt, -40 C | extracted | met |
+| startup_slow_ramp, 1 ms ramp, at -40 and 105 C | at most 1 % | 0.0108 % | ss_cold, -40 C | extracted | met |
+| buffer_phase_margin, codes 0 and 63 | at least 55 deg | 76.7 deg | ff_hot | extracted | met |
+| output_sigma, 30 samples, code 19 | at most 8 mV | 2.85 mV | tt | extracted | met |
+| model_agreement | at most 3 mV | no model yet | | | open |
+| tc_trimmed_stretch (stretch) | at most 60 ppm/C | 93.7 ppm/C | ss_cold sample 6 | extracted | missed |
+| line_regulation_stretch (stretch) | at most 10 mV/V | 6.14 mV/V | ss_cold | extracted | met |
+| curvature_trimmed (stretch, the project's own) | within 0.4 uV/C2 | -1.30 uV/C2 | ss_cold sample 15 | extracted | missed |
 
-At tt the trim picks code 14, where VREF is 0.952 V at 27 C. I_u is 108 nA at tt and 27 C. The planted fault that cuts the start-up injector is caught by startup_fast_ramp at every corner.
+At tt the trim picks code 19, where VREF is 1.026 V at 27 C, the quadratic term left at that code is -0.97 uV/C2 and the slope step to the neighbouring codes is 0.028 mV/C. I_u is 117 nA at tt and 27 C. The planted fault that cuts the start-up injector is caught by startup_fast_ramp at every corner, and the one that exchanges the drains of an M1 finger and a diode finger in the layout script is caught by LVS in the vref_core configuration.
 
-The open rows and the parts not built yet are listed in signoff/pending. The trimmed TC misses on some mismatch samples because the generator's current bends with temperature. The design failures note in doc/ gives the analysis under "TC after trim above 150 ppm/C on some samples", and the design review note lists the review findings with the runs that cover them.
+The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. The log-convex bias of the plan, which aims at 60 ppm/C at tt, is not built yet.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, then `signoff run signoff/vref.toml`, then prints the open items of signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, which is the state of this first cut.
+The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, draws the core, runs layout/rules.py on it, then runs `signoff run` on signoff/vref_core.toml (DRC, LVS, extraction and the core bench at the three corners, with the planted layout fault) and on signoff/vref.toml (every row of the specification on the extracted core), and prints the open items of signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, which is the state of vref.toml until the model is built.
 
-`make layout` draws the core into build/gds/vref_core.gds, and `signoff run signoff/vref_core.toml` then checks it (DRC, LVS, extraction and the core bench at the three corners). `make layout-png` renders doc/vref_core.png from it.
+`make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the residual curvature at the chosen code and its slope step to the neighbouring codes. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-`make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the residual curvature at the chosen code and its slope step to the neighbouring codes.
-
-The CI entry point is `.ci/run`. It installs pytest and numpy from PyPI (and make and patch from Debian where they are missing) and calls `make test`. A run of `.ci/run` on a clean clone with an empty HOME, after the mismatch bench moved to code 14, took 2 min 46 s on 8 cores (signoff itself 164 s), most of it the 63 trim runs and the 12 slow start-up runs. The figures in the table above are those of that run.
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN. CI_TIME
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the leaf cells and vref_top, SPICE |
-| benches/ | ngspice decks and the trim command bench |
+| benches/ | ngspice decks, the trim command bench and the crossings configuration |
 | vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit and line regulation |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| layout/ | the KLayout script that draws vref_core, the one that renders doc/vref_core.png, and the rules script |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| layout/ | the KLayout script that draws vref_core, and the one that renders doc/vref_core.png |
-| doc/ | design review table, design failures and the core's layout picture |
+| doc/ | design review, design failures, crossings and the core's layout picture |
