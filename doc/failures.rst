@@ -77,7 +77,7 @@ Two tries on the way failed on start-up. PMOS units of L 16u, or M1 and M4 of fo
 
 Fix: XP3 became 4 units and M3 6 units in series, which charges g2 eight times faster through a quarter of the gate area. With that, the PMOS units became W 1u L 16u (generator mirror and K units), M1 4 in series by 16 units and M4 4 in series by 2 units. On the schematic at commit 0e3bbbf, the error after the 10 us ramp fell to 0.11 % worst over the three corners at -40 and 105 C (`signoff sim signoff/vref.toml startup_fast --corner tt,ss_cold,ff_hot --at temp=-40,105`), the output sigma to 2.94 mV at code 19 (`signoff sim signoff/vref.toml mismatch --corner tt`), and the trimmed TC to 52 to 77 ppm/C at the three corners and 45 to 96 ppm/C over the 60 samples (`signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --samples 20`). On the extracted core (`make test` at commit 5f7fbbe) the figures are 0.295 %, 2.85 mV, 52 to 77 ppm/C and 44 to 94 ppm/C. I_u rose from 108 to 117 nA and the supply current at code 63 from 12.96 to 14.31 uA. The zero-slope code at tt moved from 14 to 19, where the slope step is 0.027 to 0.030 mV/C.
 
-The residual curvature at the trim code is still about -1 uV/C2, so the trimmed TC at tt stays above 60 ppm/C. The log-convex bias of the plan is the next step for that aim.
+The residual curvature at the trim code is still about -1 uV/C2, so the trimmed TC at tt stays above 60 ppm/C. A log-convex bias for the diode, a mixture of currents with different temperature exponents, is the next step for that aim.
 
 Supply and trim transients stopped with timestep too small
 ----------------------------------------------------------

@@ -44,7 +44,7 @@ cells/vref_kdac.spice is typed out by cells/vref_kdac.py (`make netlists`). The 
 
 layout/vref_core.py draws vref_core from the kit's nmosHV and pmosHV cells (`make layout`, into build/gds/vref_core.gds). The lower array holds the 151 NMOS unit fingers of M1 to M4, the release device and the diode in a common-centroid pattern with a dummy ring and three substrate tie strips. The upper array holds the 85 PMOS units of the generator's mirror and the K array, each bit point-symmetric about the centre, in one NWell with a dummy ring. The steering switches and inverters sit above it, with the code pins on the top edge and pbias, st, nbias and kout on the right edge. The cell is 177.8 um by 185.3 um, 32943 um2. The picture is rendered by layout/vref_core_png.py (`make layout-png`).
 
-layout/rules.py measures two of the kit's rules on the built GDS, in addition to the kit's DRC deck: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2. It exits 1 on a violation and 2 on a file it can't read. The farthest N+ point of the core is 19.75 um from a tie.
+layout/rules.py measures two of the kit's rules on the built GDS, in addition to the kit's DRC deck: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2. It exits 1 on a violation and 2 on a file it can't read. Small layouts drawn to check the script, run once through the kit's own deck (run_drc.py) outside CI, showed that deck missing two wide lines facing each other, a notch in a wide line, and an N+ area whose far corner lay 21.2 um from a tie, each of which the script reports. The farthest N+ point of the core is 19.75 um from a tie.
 
 ## Results
 
@@ -70,7 +70,7 @@ The figures come from one run of `make test` at commit 5f7fbbe over the corners 
 
 At tt the trim picks code 19, where VREF is 1.026 V at 27 C, the quadratic term left at that code is -0.97 uV/C2 and the slope step to the neighbouring codes is 0.028 mV/C. I_u is 117 nA at tt and 27 C. The planted fault that cuts the start-up injector is caught by startup_fast_ramp at every corner, and the one that exchanges the drains of an M1 finger and a diode finger in the layout script is caught by LVS in the vref_core configuration.
 
-The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. The log-convex bias of the plan, which aims at 60 ppm/C at tt, is not built yet.
+The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. A log-convex bias for the diode, a mixture of currents with different temperature exponents on a K gate line of its own, would aim at 60 ppm/C at tt. It is not built yet.
 
 ## Sign-off
 
@@ -78,7 +78,7 @@ The project needs `signoff`, the sign-off command of this machine. `make test` r
 
 `make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the residual curvature at the chosen code and its slope step to the neighbouring codes. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN. CI_TIME
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN. A run of `.ci/run` on a clean clone of commit 434949c with an empty HOME took 11 min 35 s on 8 cores, 636 s of it the vref.toml spec check, mostly the 63 trim runs at 47 to 74 CPU seconds each. It gave the figures above. Its lock check reads N/A, since a clone has no ../shared beside it, and passes in the working tree (`make test` at commit 5f7fbbe).
 
 ## Layout of the repository
 
