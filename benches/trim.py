@@ -18,8 +18,8 @@ def evaluate(folder, log_text, vdd):
         raise sweep.SweepError(f"picked_code printed {len(picked)} times")
     code = int(picked[0])
 
-    scan, problems = sweep.read_scan(folder, sweep.SCAN_TEMPS, (vdd,))
-    v27, v105 = scan["vref"][0]
+    scan, problems = sweep.read_scan(folder, sweep.scan_points(vdd))
+    v27, v105 = scan["vref"]
     temps, outside = sweep.read_sweep(folder / "temp.txt", sweep.SWEEP_TEMPS, code, vdd)
     problems += outside
     line, outside = sweep.read_sweep(folder / "vsupply.txt", sweep.SWEEP_VDDS, code)

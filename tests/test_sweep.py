@@ -43,23 +43,23 @@ def scan_rows(vdd, temps, vref=lambda index: 0.6 + 0.01 * index):
             pins = [vdd * (sweep.gray(index) >> bit & 1) for bit in range(sweep.BITS)]
             if point % sweep.POINTS_PER_CODE:
                 pins = [0.5 * vdd] * sweep.BITS
-            columns = [vref(index), 0.004, 108e-9, vdd] + pins
+            columns = [vref(index), 0.004, 108e-9, vdd, -12e-6] + pins
             rows.append([field for column in columns for field in (value, column)])
     return rows
 
 
 def test_read_scan_orders_by_code(tmp_path):
     (tmp_path / "scan.txt").write_text(table_text(scan_rows(3.3, (27.0, 105.0))))
-    arrays, outside = sweep.read_scan(tmp_path, (27.0, 105.0), (3.3,))
+    arrays, outside = sweep.read_scan(tmp_path, [(3.3, 27.0), (3.3, 105.0)])
     assert outside == []
-    assert arrays["vref"].shape == (1, 2, sweep.CODES)
+    assert arrays["vref"].shape == (2, sweep.CODES)
     # code 2 is index 3 in Gray order
-    assert arrays["vref"][0, 1, 2] == pytest.approx(0.63)
+    assert arrays["vref"][1, 2] == pytest.approx(0.63)
 
 
 def test_read_scan_flags_dead_points(tmp_path):
     (tmp_path / "scan.txt").write_text(table_text(scan_rows(3.3, (27.0,), vref=lambda index: 0.02)))
-    _, outside = sweep.read_scan(tmp_path, (27.0,), (3.3,))
+    _, outside = sweep.read_scan(tmp_path, [(3.3, 27.0)])
     assert len(outside) == sweep.SCAN_POINTS
 
 
@@ -71,7 +71,7 @@ def test_read_scan_rejects(tmp_path, damage):
     elif damage == "supply":
         rows[5][7] = 3.0
     else:
-        rows[sweep.POINTS_PER_CODE][9] = 1.2
+        rows[sweep.POINTS_PER_CODE][11] = 1.2
     (tmp_path / "scan.txt").write_text(table_text(rows))
     with pytest.raises(sweep.SweepError):
-        sweep.read_scan(tmp_path, (27.0,), (3.3,))
+        sweep.read_scan(tmp_path, [(3.3, 27.0)])

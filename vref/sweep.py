@@ -36,9 +36,9 @@ POWERUP_S = 400e-6
 POWERUP_AGREEMENT_V = 1e-3
 PIN_TOLERANCE_V = 1e-3
 
-SAVED = ("v(vref)", "v(x1.st)", "i(v.x1.vsense_iu)", "v(supply)") + tuple(
+SAVED = ("v(vref)", "v(x1.st)", "i(v.x1.vsense_iu)", "v(supply)", "i(vsupply)") + tuple(
     f"v(d{bit})" for bit in range(BITS))
-COLUMNS = ("vref", "st", "iu", "supply") + tuple(f"d{bit}" for bit in range(BITS))
+COLUMNS = ("vref", "st", "iu", "supply", "isupply") + tuple(f"d{bit}" for bit in range(BITS))
 
 ERROR_LINE = re.compile(r"^(error|.*doAnalyses:|.*simulation\(s\) aborted|.*timestep too small)",
                         re.IGNORECASE)
@@ -82,7 +82,7 @@ def pin_source(bit):
     return f"Bd{bit} pin{bit} 0 v = v(supply) * pwl(v(code),\n+ {body})\nRd{bit} pin{bit} D{bit} 1k"
 
 
-def bench_netlist(header, netlist, vdd):
+def bench_netlist(header, netlist, vdd, extra=""):
     top = "" if re.search(r"^\s*\.subckt\s+vref_top\b", Path(netlist).read_text(), re.I | re.M) \
         else f".include {TOP}"
     pins = "\n".join(pin_source(bit) for bit in range(BITS))
@@ -99,11 +99,15 @@ Vcode code 0 dc 0
 
 X1 VDD 0 D0 D1 D2 D3 D4 D5 VREF vref_top
 Cload VREF 0 10p
-"""
+{extra}"""
 
 
-def scan_control(temps, vdds):
-    """Control lines that scan every code at each supply and temperature.
+def scan_points(vdd, temps=SCAN_TEMPS):
+    return [(float(vdd), float(temp)) for temp in temps]
+
+
+def scan_control(points):
+    """Control lines that scan every code at each (supply, temperature) point.
 
     Each scan is its own analysis, so it starts from a fresh operating point
     at code 0. The plot of scan i is kept in the variable scan<i>, with VREF
@@ -111,15 +115,15 @@ def scan_control(temps, vdds):
     """
     saved = " ".join(SAVED)
     lines = []
-    run = 0
-    for vdd in vdds:
-        lines.append(f"alter vsupply dc = {vdd:g}")
-        for temp in temps:
-            lines += [f"dc vcode 0 {CODES - 1} {STEP:.10g} temp {temp:g} {temp:g} 1",
-                      f"wrdata scan.txt {saved}",
-                      "let vref_scan = v(vref)",
-                      f"set scan{run} = $curplot"]
-            run += 1
+    supply = None
+    for run, (vdd, temp) in enumerate(points):
+        if vdd != supply:
+            lines.append(f"alter vsupply dc = {vdd:g}")
+            supply = vdd
+        lines += [f"dc vcode 0 {CODES - 1} {STEP:.10g} temp {temp:g} {temp:g} 1",
+                  f"wrdata scan.txt {saved}",
+                  "let vref_scan = v(vref)",
+                  f"set scan{run} = $curplot"]
     return lines
 
 
@@ -175,16 +179,16 @@ def trim_control(vdd):
     ]
 
 
-def write_deck(path, header, netlist, vdd, temps=SCAN_TEMPS, vdds=None, trim=True):
+def write_deck(path, header, netlist, vdd, points=None, trim=True):
     """Write the scan deck, with the trim search after it when trim is set."""
-    vdds = (vdd,) if vdds is None else tuple(vdds)
-    if trim and (tuple(temps) != SCAN_TEMPS or vdds != (vdd,)):
+    points = scan_points(vdd) if points is None else [(float(v), float(t)) for v, t in points]
+    if trim and points != scan_points(vdd):
         raise SweepError(f"the trim search needs the scan at {SCAN_TEMPS} C and {vdd} V alone")
     for name in ("scan.txt", "temp.txt", "vsupply.txt"):
         (Path(path).parent / name).unlink(missing_ok=True)
 
     control = ["set appendwrite", f"save {' '.join(SAVED)}", "", "* CODE SCAN"]
-    control += scan_control(temps, vdds)
+    control += scan_control(points)
     if trim:
         control += [""] + trim_control(vdd)
     Path(path).write_text(bench_netlist(header, netlist, vdd)
@@ -243,20 +247,20 @@ def outside_window(points, label):
     return messages
 
 
-def read_scan(folder, temps, vdds):
-    """Read the scan back as arrays indexed [supply, temperature, code].
+def read_scan(folder, points):
+    """Read the scan back as arrays indexed [point, code].
 
     Every point of the scan, the edges included, is held to the window.
     Returns the arrays and the window messages.
     """
     table = read_table(Path(folder) / "scan.txt", ("sweep",) + COLUMNS)
-    runs = len(vdds) * len(temps)
+    runs = len(points)
     if table["sweep"].size != runs * SCAN_POINTS:
         raise SweepError(f"scan has {table['sweep'].size} points, expected {runs * SCAN_POINTS}")
     planned = np.tile(np.arange(SCAN_POINTS) * STEP, runs)
     if np.any(np.abs(table["sweep"] - planned) > 1e-9):
         raise SweepError("scan points are not the planned ones")
-    supplies = np.repeat(np.asarray(vdds, dtype=float), len(temps) * SCAN_POINTS)
+    supplies = np.repeat([float(vdd) for vdd, _ in points], SCAN_POINTS)
     if np.any(np.abs(table["supply"] - supplies) > 1e-6):
         raise SweepError("the scan did not run at the planned supplies")
 
@@ -268,20 +272,19 @@ def read_scan(folder, temps, vdds):
         raise SweepError("the code pins do not hold the scan's codes at its code points")
 
     order = np.argsort(codes)
-    shape = (len(vdds), len(temps), CODES)
-    arrays = {name: column.reshape(shape)[:, :, order] for name, column in at_codes.items()}
+    arrays = {name: column.reshape(runs, CODES)[:, order] for name, column in at_codes.items()}
     return arrays, outside_window(table, "scan")
 
 
-def read_sweep(path, planned, code, vdd=None):
-    """Read a temperature or supply sweep at one code and check its points.
+def read_sweep(path, planned, code, vdd=None, tolerance=1e-6):
+    """Read a temperature, supply or load sweep at one code and check its points.
 
-    With vdd given, the supply must stay there (a temperature sweep); without,
-    the supply must follow the planned values (a supply sweep).
+    With vdd given, the supply must stay there (a temperature or load sweep);
+    without, the supply must follow the planned values (a supply sweep).
     """
     table = read_table(path, ("sweep",) + COLUMNS)
     planned = np.asarray(planned, dtype=float)
-    if table["sweep"].size != planned.size or np.any(np.abs(table["sweep"] - planned) > 1e-6):
+    if table["sweep"].size != planned.size or np.any(np.abs(table["sweep"] - planned) > tolerance):
         raise SweepError(f"{Path(path).name}: points {table['sweep']} are not the planned ones")
     supplies = planned if vdd is None else np.full(planned.size, vdd)
     if np.any(np.abs(table["supply"] - supplies) > 1e-6):
