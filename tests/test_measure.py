@@ -167,6 +167,65 @@ def test_box_tc_rejects(temps, volts):
         measure.box_tc_ppm(temps, volts)
 
 
+# PREDICTED BOX TC
+
+def test_predicted_tc_straight_line():
+    # without curvature the box TC is |slope| / V27, here 0.5 mV/C at 0.9 V
+    expected = 0.5e-3 / 0.9 * 1e6
+    assert measure.predicted_box_tc_ppm(0.9, 0.9 - 78 * 0.5e-3, 0.0) == pytest.approx(expected, rel=1e-9)
+    assert measure.predicted_box_tc_ppm(0.9, 0.9 + 78 * 0.5e-3, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_predicted_tc_flat_chord():
+    # V105 = V27 gives a1 = -78 c, so V = V27 + c ((x - 39)^2 - 39^2) with x = T - 27 from
+    # -67 to 78. The vertex x = 39 is a grid point and the span is c 106^2, about 77.5 ppm/C.
+    expected = 1e-6 * 106**2 / (1.0 * 145) * 1e6
+    assert measure.predicted_box_tc_ppm(1.0, 1.0, 1e-6) == pytest.approx(expected, rel=1e-9)
+    assert measure.predicted_box_tc_ppm(1.0, 1.0, -1e-6) == pytest.approx(expected, rel=1e-9)
+    assert measure.predicted_box_tc_ppm(2.0, 2.0, 1e-6) == pytest.approx(expected / 2, rel=1e-9)
+
+
+def test_predicted_tc_sign_of_curvature():
+    # A chord of 0.1 mV/C with c = 1 uV/C^2 gives a1 = 22 uV/C, the vertex at x = -11 and a
+    # span of 89^2 uV. With c = -1 uV/C^2, a1 = 178 uV/C puts the vertex beyond x = 78, and
+    # the span between the ends is 7.8 mV + 16.415 mV.
+    assert measure.predicted_box_tc_ppm(1.0, 1.0078, 1e-6) == pytest.approx(7921 / 145, rel=1e-9)
+    assert measure.predicted_box_tc_ppm(1.0, 1.0078, -1e-6) == pytest.approx(24215 / 145, rel=1e-9)
+
+
+def test_predicted_tc_other_range():
+    # flat chord from 0 to 100 C: x from -27 to 73, span c 66^2 over 100 C
+    expected = 1e-6 * 66**2 / 100 * 1e6
+    assert measure.predicted_box_tc_ppm(1.0, 1.0, 1e-6, t_low=0.0, t_high=100.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_predicted_tc_of_diode_curve():
+    # the true V27, V105 and curvature give back the box TC of the curve itself
+    temps = np.arange(-40.0, 106.0)
+    volts = measure.diode_gate_voltage(temps, 18, I_FD0, V0, K_VT, N, T_REF, 1e-6)
+    v27, v105 = volts[67], volts[-1]
+    expected = measure.box_tc_ppm(temps, volts, v_nominal=v27)
+    assert measure.predicted_box_tc_ppm(v27, v105, 1e-6) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "v27, v105, tc2, t_low, t_high",
+    [
+        (float("nan"), 1.0, 1e-6, -40.0, 105.0),
+        (1.0, float("nan"), 1e-6, -40.0, 105.0),
+        (1.0, 1.0, float("nan"), -40.0, 105.0),
+        (0.0, 0.0, 1e-6, -40.0, 105.0),
+        (-0.9, -0.9, 1e-6, -40.0, 105.0),
+        (1.0, 1.0, 1e-6, 105.0, 105.0),
+        (1.0, 1.0, 1e-6, 105.0, -40.0),
+    ],
+    ids=["nan_v27", "nan_v105", "nan_tc2", "zero", "negative", "no_range", "reversed_range"],
+)
+def test_predicted_tc_rejects(v27, v105, tc2, t_low, t_high):
+    with pytest.raises(MeasureError):
+        measure.predicted_box_tc_ppm(v27, v105, tc2, t_low, t_high)
+
+
 # CURVATURE
 
 SWEEP = np.arange(-40.0, 106.0, 5.0)

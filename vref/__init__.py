@@ -10,6 +10,7 @@ from .measure import (
     line_regulation_mv_per_v,
     normalized_pinchoff,
     pick_code,
+    predicted_box_tc_ppm,
     slope_mv_per_c,
     slope_step_mv_per_c,
     trim,

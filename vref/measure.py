@@ -88,6 +88,22 @@ def box_tc_ppm(temps_c, volts, v_nominal=None):
     return float((volts.max() - volts.min()) / (v_nominal * (temps[-1] - temps[0])) * 1e6)
 
 
+def predicted_box_tc_ppm(v27, v105, tc2, t_low=-40.0, t_high=105.0):
+    """Box TC in ppm/C of V27 + a1 dT + tc2 dT^2 with dT = T - 27 C, on a 1 C grid.
+
+    a1 makes the curve pass through the measured V105, and Vnom is V27.
+    """
+    if not t_high > t_low:
+        raise MeasureError(f"temperature range {t_low} to {t_high} C is empty")
+    v27, tc2 = float(v27), float(tc2)
+    linear = float(slope_mv_per_c(v27, v105)) * 1e-3 - tc2 * (105.0 - T_NOMINAL)
+
+    temps = np.linspace(t_low, t_high, math.ceil(t_high - t_low) + 1)
+    offsets = temps - T_NOMINAL
+    volts = v27 + linear * offsets + tc2 * offsets ** 2
+    return box_tc_ppm(temps, volts, v_nominal=v27)
+
+
 def curvature_uv_per_c2(temps_c, volts):
     """Quadratic term of a least-squares fit of volts against temperature, in uV/C^2."""
     temps, volts = _curve(temps_c, volts)

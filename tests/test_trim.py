@@ -1,0 +1,214 @@
+import importlib
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vref import measure
+
+# The package also exports measure.trim under this name, so the module is imported by its full name.
+trim = importlib.import_module("vref.trim")
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+TERMS = CASES / "trim_terms.csv"
+GOOD = CASES / "trim_good.csv"
+HEADER = "part,code,vref27_v,vref105_v\n"
+
+# PARTS OF THE GOOD CASES
+T_REF = 300.0  # K
+U_TR = 8.617333262e-5 * T_REF
+
+
+def table_curvature(code):
+    return (0.8 + 0.01 * code) * 1e-6  # V/C^2, tc2 of trim_terms.csv
+
+
+PARTS = {  # i_fD0, V0, k_VT, n and the curvature of each code, as in trim_cases.py
+    "P1": (4.0, 1.0, -0.30, 1.35, table_curvature),
+    "P2": (2.5, 0.98, -0.36, 1.42, lambda code: 1.6e-6),
+    "P3": (2.0, 1.02, -0.33, 1.30, lambda code: 0.5e-6),
+}
+PICKED = {"P1": 15, "P2": 29, "P3": 42}
+
+
+def k_d_by_hand(part, code):
+    i_fd0, _, k_vt, n, _ = PARTS[part]
+    root = math.sqrt(1.0 + (code + 1) * i_fd0)
+    return k_vt + n * U_TR * (root - 2.0 + math.log(root - 1.0))
+
+
+def slope_by_hand(part, code):
+    """Chord slope from 27 to 105 C in V/C: k_D / T_R, plus c 78 from the square term."""
+    return k_d_by_hand(part, code) / T_REF + PARTS[part][4](code) * 78.0
+
+
+def tc_by_hand(part, code):
+    # V = V27 + a1 x + c x^2 on x = T - 27 from -67 to 78, with c from the table
+    c = table_curvature(code)
+    a1 = slope_by_hand(part, code) - 78.0 * c
+    points = [-67.0, 78.0]
+    vertex = -a1 / (2 * c)
+    if -67.0 < vertex < 78.0:
+        points.append(vertex)
+    volts = [a1 * x + c * x**2 for x in points]
+    v27 = PARTS[part][1] + k_d_by_hand(part, code) * (27.0 + 273.15) / T_REF
+    return (max(volts) - min(volts)) / (v27 * 145.0) * 1e6
+
+
+# RUNNING THE TOOL
+
+def run(capsys, parts, terms=TERMS):
+    status = trim.main([str(parts), "--terms", str(terms)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def read_report(out):
+    header, *rows, last = out.splitlines()
+    assert header.split() == ["part", "code", "slope_mv_per_c", "tc_ppm"]
+    results = {}
+    for row in rows:
+        part, code, slope, tc = row.split()
+        results[part] = (int(code), float(slope), float(tc))
+    return results, last
+
+
+# GOOD FILES
+
+def test_picked_code_by_hand():
+    # chord slopes rise with the code, so the pick is the code whose neighbours are both steeper
+    for part, code in PICKED.items():
+        slope = abs(slope_by_hand(part, code))
+        assert slope < abs(slope_by_hand(part, code - 1))
+        assert slope < abs(slope_by_hand(part, code + 1))
+
+
+def test_good_file(capsys):
+    status, out, err = run(capsys, GOOD)
+    assert status == 0, err
+    assert err == ""
+
+    results, last = read_report(out)
+    assert list(results) == ["P1", "P2", "P3"]
+    for part, (code, slope, tc) in results.items():
+        assert code == PICKED[part]
+        assert slope == pytest.approx(slope_by_hand(part, code) * 1e3, abs=1e-5)
+        assert tc == pytest.approx(tc_by_hand(part, code), rel=5e-4)
+
+    # Slopes of a few uV/C are printed to 0.01 uV/C, fine enough to show a wrong sign or factor.
+    assert [results[part][1] for part in results] == pytest.approx([0.00675, -0.00311, -0.00270], abs=1e-5)
+    assert [results[part][2] for part in results] == pytest.approx([70.18, 92.13, 95.81], abs=0.01)
+    assert last == "worst part P3, 95.81 ppm/C"
+
+
+def test_typical_part_keeps_its_own_tc(capsys):
+    # P1 follows the table's curve, so the prediction is the box TC of its own curve
+    _, out, _ = run(capsys, GOOD)
+    results, _ = read_report(out)
+    code = PICKED["P1"]
+    i_fd0, v0, k_vt, n, curvature = PARTS["P1"]
+    temps = np.arange(-40.0, 106.0)
+    volts = measure.diode_gate_voltage(temps, code + 1, i_fd0, v0, k_vt, n, T_REF, curvature(code))
+    expected = measure.box_tc_ppm(temps, volts, v_nominal=volts[67])
+    assert results["P1"][2] == pytest.approx(expected, abs=0.005)
+
+
+def test_reversed_file_gives_the_same_worst(capsys):
+    _, forward, _ = run(capsys, GOOD)
+    status, out, err = run(capsys, CASES / "trim_reversed.csv")
+    assert status == 0, err
+
+    results, last = read_report(out)
+    assert list(results) == ["P3", "P2", "P1"]
+    assert results == read_report(forward)[0]
+    assert last == "worst part P3, 95.81 ppm/C"
+
+
+def test_command_line(capsys):
+    _, expected, _ = run(capsys, GOOD)
+    done = subprocess.run([sys.executable, "-m", "vref.trim", str(GOOD), "--terms", str(TERMS)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+    assert done.stdout == expected
+
+
+def test_default_terms_table(capsys, monkeypatch):
+    assert trim.DEFAULT_TERMS == Path(trim.__file__).parent / "terms_tt.csv"
+
+    monkeypatch.setattr(trim, "DEFAULT_TERMS", TERMS)
+    assert trim.main([str(GOOD)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "worst part P3, 95.81 ppm/C"
+
+
+# BAD FILES
+
+def assert_one_error(status, out, err, expected):
+    assert status == 2
+    assert out == ""
+    assert err == expected + "\n"
+
+
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("trim_missing_column.csv", " line 2: column vref105_v is missing"),
+        ("trim_code_range.csv", " line 107: code 64 is outside 0 to 63"),
+        ("trim_code_fraction.csv", " line 107: code '40.5' is not an integer"),
+        ("trim_code_repeated.csv", " line 137: part P3 has code 5 again, first on line 136"),
+        ("trim_code_missing.csv", ": part P2 has no row for code 12"),
+        ("trim_empty_field.csv", " line 33: vref105_v is empty"),
+        ("trim_nan.csv", " line 34: vref27_v is not a number: 'nan'"),
+        ("trim_not_number.csv", " line 191: vref105_v is not a number: 'n/a'"),
+        ("trim_part_empty.csv", " line 67: part label is empty"),
+        ("trim_empty.csv", ": empty"),
+        ("trim_truncated_fields.csv", " line 194: 3 fields, expected 4"),
+        ("trim_truncated_newline.csv", " line 194: cut short, no newline at the end"),
+        ("absent.csv", ": cannot be read (No such file or directory)"),
+    ],
+)
+def test_bad_file(capsys, name, reason):
+    assert name == "absent.csv" or (CASES / name).exists()
+    assert_one_error(*run(capsys, CASES / name), f"{CASES / name}{reason}")
+
+
+@pytest.mark.parametrize(
+    "text, reason",
+    [
+        ("# note only\n\n", ": no column line"),
+        ("# note\n" + HEADER, ": no parts"),
+        ("part,code,code,vref27_v,vref105_v\n", " line 1: column code appears twice"),
+        (HEADER + "P1,-1,0.9,0.9\n", " line 2: code -1 is outside 0 to 63"),
+        (HEADER + "P1,0,0.9,1e999\n", " line 2: vref105_v is not a number: '1e999'"),
+        (HEADER + "P1,0,0.9,0.9\n# note\n", " line 3: 1 fields, expected 4"),
+    ],
+    ids=["comments_only", "no_rows", "double_column", "negative_code", "overflow", "late_comment"],
+)
+def test_bad_text(capsys, tmp_path, text, reason):
+    path = tmp_path / "parts.csv"
+    path.write_text(text)
+    assert_one_error(*run(capsys, path), f"{path}{reason}")
+
+
+def test_part_below_zero_volts(capsys, tmp_path):
+    path = tmp_path / "parts.csv"
+    path.write_text(HEADER + "".join(f"P1,{code},-0.5,{-0.5 + 1e-4 * (code - 20)}\n" for code in range(64)))
+    status, out, err = run(capsys, path)
+    assert_one_error(status, out, err, f"{path}: part P1: nominal voltage -0.5 is not a positive number")
+
+
+def test_bad_terms_table(capsys, tmp_path):
+    cut = tmp_path / "terms.csv"
+    cut.write_text("".join(TERMS.read_text().splitlines(keepends=True)[:-1]))
+    assert_one_error(*run(capsys, GOOD, cut), f"{cut}: 63 codes, expected 64")
+
+    absent = tmp_path / "absent.csv"
+    assert_one_error(*run(capsys, GOOD, absent), f"{absent}: cannot be read (No such file or directory)")
+
+    status, out, err = run(capsys, GOOD, GOOD)
+    assert status == 2 and out == ""
+    assert err.startswith(f"{GOOD} line 2: columns are ") and err.count("\n") == 1
