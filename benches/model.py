@@ -49,10 +49,9 @@ def fit_transistors(folder, header, netlist, vdd):
     v_vdds = vref[[points.index((supply, 27.0)) for supply in fit.FIT_VDDS]]
     terms = fit.fit_terms(fit.FIT_TEMPS, v_temps, fit.FIT_VDDS, v_vdds, vdd)
 
-    idd = -scan["isupply"][points.index((vdd, 27.0))]
-    idd0, idd_lsb = fit.fit_supply_current(np.arange(sweep.CODES), idd)
+    idd = fit.fit_supply_current(-scan["isupply"][points.index((vdd, 27.0))])
     code = pick_code(v_temps[1], v_temps[2])
-    return terms, idd0, idd_lsb, code, problems
+    return terms, idd, code, problems
 
 
 def compare_control(codes, vdd):
@@ -154,7 +153,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        terms, idd0, idd_lsb, code, problems = fit_transistors(folder, header, netlist, vdd)
+        terms, idd, code, problems = fit_transistors(folder, header, netlist, vdd)
         codes = (0, code, sweep.CODES - 1)
         transistor_temps, transistor_supply, rout, outside = compare_transistors(
             folder, header, netlist, vdd, codes)
@@ -166,7 +165,7 @@ def main():
             return 1
 
         terms = fit.Terms(vdd=terms.vdd, v27=terms.v27, tc1=terms.tc1, tc2=terms.tc2, line=terms.line,
-                          idd0=idd0, idd_lsb=idd_lsb, rout=rout, corner=corner)
+                          idd=idd, rout=rout, corner=corner)
         fit.write_terms(folder / "terms.csv", terms, notes=[
             f"VREF model terms at corner {corner}, fitted by benches/model.py on "
             f"{os.environ.get('SIGNOFF_PROCESS', corner)} devices",
@@ -196,7 +195,7 @@ def main():
     print(f"code = {code}")
     print(f"vref27_v = {terms.v27[code]:.6g}")
     print(f"rout_ohm = {rout:.6g}")
-    print(f"idd63_ua = {(idd0 + idd_lsb * 63) * 1e6:.6g}")
+    print(f"idd_ua = {idd * 1e6:.6g}")
     return 0
 
 

@@ -8,7 +8,7 @@ electrical VDD, VSS, D0, D1, D2, D3, D4, D5, VREF;
 
 // TERMS OF EACH CODE
 // v27_N (V), tc1_N (V/C), tc2_N (V/C^2) and line_N (V/V) for code N, and the
-// settings vdd0, idd0, idd_lsb and rout, with the typical fit as defaults.
+// settings vdd0, idd and rout, with the typical fit as defaults.
 `include "vref_terms.vams"
 
 integer code;
@@ -28,6 +28,6 @@ analog begin
   I(VREF, VSS) <+ (V(VREF, VSS) - vout) / rout;
 
   // SUPPLY CURRENT
-  I(VDD, VSS) <+ idd0 + idd_lsb * code;
+  I(VDD, VSS) <+ idd;
 end
 endmodule

@@ -76,12 +76,11 @@ def test_fit_refuses(change):
         fit.fit_terms(temps, v_temps, vdds, v_vdds, 3.3)
 
 
-def test_supply_current_line():
-    idd0, lsb = fit.fit_supply_current(CODES, 6.8e-6 + 117e-9 * CODES)
-    assert idd0 == pytest.approx(6.8e-6, rel=1e-9)
-    assert lsb == pytest.approx(117e-9, rel=1e-9)
-    with pytest.raises(MeasureError):
-        fit.fit_supply_current([5, 5], [1e-6, 2e-6])
+def test_supply_current_is_the_mean():
+    assert fit.fit_supply_current(14.3e-6 + 1e-9 * (CODES - 31.5)) == pytest.approx(14.3e-6, rel=1e-9)
+    for bad in ([], [1e-6, math.nan]):
+        with pytest.raises(MeasureError):
+            fit.fit_supply_current(bad)
 
 
 # TABLE
@@ -89,7 +88,7 @@ def test_supply_current_line():
 def full_terms():
     base = fitted()
     return fit.Terms(vdd=base.vdd, v27=base.v27, tc1=base.tc1, tc2=base.tc2, line=base.line,
-                     idd0=6.8e-6, idd_lsb=117e-9, rout=26.7, corner="tt")
+                     idd=14.3e-6, rout=26.7, corner="tt")
 
 
 def test_table_round_trip(tmp_path):
@@ -99,7 +98,7 @@ def test_table_round_trip(tmp_path):
     original = full_terms()
     assert terms.corner == "tt" and terms.vdd == 3.3
     assert terms.rout == pytest.approx(26.7)
-    assert terms.idd_lsb == pytest.approx(117e-9)
+    assert terms.idd == pytest.approx(14.3e-6)
     assert terms.v27 == pytest.approx(original.v27, abs=1e-7)
     assert terms.tc2 == pytest.approx(original.tc2, abs=1e-11)
     assert terms.notes == ("synthetic diode",)
@@ -151,7 +150,7 @@ def test_table_refuses_missing_and_empty(tmp_path):
 def test_model_card_sets_every_parameter():
     card = fit.model_card(full_terms())
     names = {item.split("=")[0] for line in card.splitlines()[1:] for item in line[1:].split()}
-    expected = {"vdd0", "idd0", "idd_lsb", "rout"} | {
+    expected = {"vdd0", "idd", "rout"} | {
         f"{term}_{code}" for term in ("v27", "tc1", "tc2", "line") for code in CODES}
     assert names == expected
 

@@ -1,4 +1,3 @@
-import importlib
 import math
 import subprocess
 import sys
@@ -7,10 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vref import measure
-
-# The package also exports measure.trim under this name, so the module is imported by its full name.
-trim = importlib.import_module("vref.trim")
+from vref import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"

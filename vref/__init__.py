@@ -13,7 +13,6 @@ from .measure import (
     predicted_box_tc_ppm,
     slope_mv_per_c,
     slope_step_mv_per_c,
-    trim,
     worst,
 )
 from .spice import SpiceOutputError, read_measures, read_table

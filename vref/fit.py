@@ -17,7 +17,7 @@ FIT_VDDS = (2.7, 3.6)  # V, at 27 C
 # TABLE COLUMNS AND SCALES
 COLUMNS = ("code", "v27_v", "tc1_mv_per_c", "tc2_uv_per_c2", "line_mv_per_v")
 SCALES = {"v27_v": 1.0, "tc1_mv_per_c": 1e3, "tc2_uv_per_c2": 1e6, "line_mv_per_v": 1e3}
-SETTINGS = ("corner", "vdd_v", "idd0_ua", "idd_lsb_na", "rout_ohm")
+SETTINGS = ("corner", "vdd_v", "idd_ua", "rout_ohm")
 
 
 @dataclass(frozen=True)
@@ -28,8 +28,7 @@ class Terms:
     tc1: np.ndarray  # V/C
     tc2: np.ndarray  # V/C^2
     line: np.ndarray  # V/V
-    idd0: float = math.nan  # A, supply current at code 0
-    idd_lsb: float = math.nan  # A per code
+    idd: float = math.nan  # A, supply current
     rout: float = math.nan  # ohm, buffer output resistance
     corner: str = ""
     notes: tuple = field(default=())
@@ -73,16 +72,16 @@ def fit_terms(temps_c, v_temps, vdds, v_vdds, vdd):
     return Terms(vdd=float(vdd), v27=v27, tc1=tc1, tc2=tc2, line=line)
 
 
-def fit_supply_current(codes, idd):
-    """Straight line through the supply current against code: (idd0, idd_lsb) in A."""
-    codes = np.asarray(codes, dtype=float)
+def fit_supply_current(idd):
+    """Supply current of the macro, the mean over codes in A.
+
+    Unselected K units are steered to VSS, not switched off, so the current
+    hardly moves with the code.
+    """
     idd = np.asarray(idd, dtype=float)
-    if codes.shape != idd.shape or codes.size < 2 or np.unique(codes).size < 2:
-        raise MeasureError("need the supply current at two or more codes")
-    if not np.all(np.isfinite(idd)):
-        raise MeasureError("supply current contains NaN or infinity")
-    lsb, idd0 = np.polyfit(codes, idd, 1)
-    return float(idd0), float(lsb)
+    if idd.size == 0 or not np.all(np.isfinite(idd)):
+        raise MeasureError("supply current is missing or contains NaN or infinity")
+    return float(idd.mean())
 
 
 # TABLE
@@ -90,7 +89,7 @@ def fit_supply_current(codes, idd):
 def write_terms(path, terms, notes=()):
     lines = [f"# {note}" for note in notes]
     settings = {"corner": terms.corner, "vdd_v": f"{terms.vdd:.6g}",
-                "idd0_ua": f"{terms.idd0 * 1e6:.6g}", "idd_lsb_na": f"{terms.idd_lsb * 1e9:.6g}",
+                "idd_ua": f"{terms.idd * 1e6:.6g}",
                 "rout_ohm": f"{terms.rout:.6g}"}
     lines += [f"# {name} = {value}" for name, value in settings.items()]
     lines.append(",".join(COLUMNS))
@@ -168,7 +167,7 @@ def read_terms(path):
     columns = {name: data[:, index] / SCALES.get(name, 1.0) for index, name in enumerate(COLUMNS)}
     return Terms(vdd=settings["vdd_v"], v27=columns["v27_v"], tc1=columns["tc1_mv_per_c"],
                  tc2=columns["tc2_uv_per_c2"], line=columns["line_mv_per_v"],
-                 idd0=settings["idd0_ua"] * 1e-6, idd_lsb=settings["idd_lsb_na"] * 1e-9,
+                 idd=settings["idd_ua"] * 1e-6,
                  rout=settings["rout_ohm"], corner=settings["corner"], notes=tuple(notes))
 
 
@@ -176,8 +175,7 @@ def read_terms(path):
 
 def model_card(terms, name="vref_model", module="vref"):
     """A .model line that sets every parameter of model/vref.va from a fit."""
-    parameters = [f"vdd0={terms.vdd:.6g}", f"idd0={terms.idd0:.6g}",
-                  f"idd_lsb={terms.idd_lsb:.6g}", f"rout={terms.rout:.6g}"]
+    parameters = [f"vdd0={terms.vdd:.6g}", f"idd={terms.idd:.6g}", f"rout={terms.rout:.6g}"]
     for code in range(terms.v27.size):
         parameters += [f"v27_{code}={terms.v27[code]:.8g}", f"tc1_{code}={terms.tc1[code]:.8g}",
                        f"tc2_{code}={terms.tc2[code]:.8g}", f"line_{code}={terms.line[code]:.8g}"]
@@ -190,8 +188,7 @@ def verilog_parameters(terms, source):
              f"// Defaults are the fit at corner {terms.corner or 'unnamed'}, {terms.vdd:g} V.",
              "",
              f"parameter real vdd0 = {terms.vdd:.6g} from (0:inf);  // supply of the temperature terms",
-             f"parameter real idd0 = {terms.idd0:.6g} from [0:inf);  // supply current at code 0",
-             f"parameter real idd_lsb = {terms.idd_lsb:.6g};  // added supply current per code",
+             f"parameter real idd = {terms.idd:.6g} from [0:inf);  // supply current",
              f"parameter real rout = {terms.rout:.6g} from (0:inf);  // buffer output resistance",
              ""]
     for code in range(terms.v27.size):

@@ -40,7 +40,7 @@ def terms_table():
     v_temps = voltages(temps, c_per_c2=TYPICAL_CURVATURE, **TYPICAL)
     v_vdds = v_temps[1] + LINE * (np.array(FIT_VDDS)[:, None] - VDD)
     terms = fit_terms(FIT_TEMPS, v_temps, FIT_VDDS, v_vdds, VDD)
-    return dataclasses.replace(terms, idd0=2e-6, idd_lsb=100e-9, rout=50.0, corner="tt")
+    return dataclasses.replace(terms, idd=2e-6, rout=50.0, corner="tt")
 
 
 def rows(order):
