@@ -12,7 +12,7 @@ test: pytest layout rules
 	@mkdir -p build
 	signoff run $(CORE) -j 8 2>&1 | tee build/signoff_core.log; status=$${PIPESTATUS[0]}; \
 	signoff run $(CONFIG) -j 8 2>&1 | tee build/signoff.log; status=$$(( status | $${PIPESTATUS[0]} )); \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo; echo "Open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -83,3 +83,10 @@ Supply and trim transients stopped with timestep too small
 ----------------------------------------------------------
 
 With the resized generator, the supply bench and the trim bench's power-up transient stopped about 1 us into the supply ramp, where the injector fires. On the extracted core the trim's power-up failed on 6 of the 20 ss_cold samples (`make test` at commit ae09b37), and the crossing run at ss, 3.6 V, -40 C stopped the same way in the start-up benches. Every transient deck and the trim's power-up now use chgtol = 1e-16, abstol = 1e-13 and a 0.5 us step limit. With them the 20 ss_cold samples of the trim and every crossing completed. The circuit is unchanged.
+
+Model bench stopped on a stale parameter file
+---------------------------------------------
+
+The model's parameter declarations (model/vref_terms.vams) are generated from the typical terms table, and the model bench compiles model/vref.va with them before it passes its own fit on a .model line. When the supply current went from a line in the code (idd0, idd_lsb) to one figure (idd), the fit and the model were changed but the generated file still declared the old names, and `make terms` stopped in OpenVAF with "'idd' was not found in the current scope". The supply current had been fitted as a line because the steering might have switched units off, but the scan showed 14.3 uA at every code with a slope of -0.08 nA per code, since unselected units are steered to VSS.
+
+Fix: the parameter files were written again from the table, and `make terms` then ran through. tests/test_fit.py writes the files from vref/terms_tt.csv and compares them with the committed ones, so a stale file now fails the Python tests before any simulation.
