@@ -3,9 +3,10 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/vref.toml
 CORE = signoff/vref_core.toml
+PLOT_RUNS = build/plots
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test run pytest rules netlists layout layout-png crossings clean
+.PHONY: test run pytest rules netlists layout layout-png crossings plots clean
 
 # Each configuration's verdict is the last line that signoff prints; only SIGNOFF PASS is signed off.
 test: pytest layout rules
@@ -27,6 +28,12 @@ rules:
 # Crossings of the supply, temperature and passive corners, run once outside CI
 crossings: layout
 	signoff sim benches/crossings.toml crossing startup_fast slope loop -j 8
+
+# Datasheet plots in doc/, drawn from fresh runs that stay in build/
+plots: layout
+	@echo "Simulating into $(PLOT_RUNS)"
+	OMP_NUM_THREADS=1 signoff sim $(CONFIG) startup_fast startup_slow loop trim model -j 3 --out $(PLOT_RUNS)
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)
 
 netlists:
 	$(PYTHON) cells/vref_kdac.py

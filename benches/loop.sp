@@ -73,6 +73,7 @@ foreach code 0 63
     let gain_db = db(loop)
     let phase_deg = 180/pi*cph(loop)
     let log_freq = log10(real(frequency))
+    wrdata loop{$code}.txt gain_db phase_deg
 
     * UNITY-GAIN CROSSING
     let crossings = 0

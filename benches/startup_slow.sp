@@ -36,6 +36,7 @@ Cload63 VREF63 0 10p
 .control
 save v(vref0) v(vref63) v(x0.st) v(x63.st) i(v.x0.vsense_iu) i(v.x63.vsense_iu)
 tran 1u 1.55m 0 0.5u
+wrdata startup.txt v(vref0) v(vref63)
 * CODE 0
 meas tran vout find v(vref0) at=1.05m
 meas tran vfinal find v(vref0) at=1.55m

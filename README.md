@@ -72,6 +72,27 @@ At tt the trim picks code 19, where VREF is 1.026 V at 27 C, the quadratic term 
 
 The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. A log-convex bias for the diode, a mixture of currents with different temperature exponents on a K gate line of its own, would aim at 60 ppm/C at tt. It is not built yet.
 
+## Plots
+
+`make plots` runs the start-up, loop, trim and model benches at the three corners into build/plots (`signoff sim ... -j 3`, with the trim bench's 20 mismatch samples at each corner), and doc/plots.py then draws the pictures into doc/. Without the model bench the runs took 22 min on 3 cores, 55 CPU minutes of which went to the 63 trim runs. The script stops with an error on a missing run folder, file or figure, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. These lines leave every printed figure as it was (the logs at tt are the same before and after).
+
+The model bench is not in signoff/vref.toml yet, so `make plots` stops at the simulation until it is. The pictures below were drawn from `signoff sim signoff/vref.toml startup_fast startup_slow loop trim -j 3 --out build/plots` and `python3 doc/plots.py build/plots startup loop tc_samples supply`, which gave the figures of the results table.
+
+| Picture | Content | Runs |
+|---|---|---|
+| doc/startup.png | VREF against time after the 10 us and the 1 ms ramps, codes 0 and 63 | the run of largest err_pct of each bench (tt at -40 C, ss_cold at -40 C) |
+| doc/loop.png | loop gain and phase of the buffer, codes 0 and 63 | loop, every corner |
+| doc/tc_samples.png | trimmed TC of every mismatch sample, with the tc_trimmed limit | trim, 20 samples at each corner |
+| doc/supply.png | VREF against supply at the trimmed code | trim, every corner without mismatch |
+| doc/vref_temperature.png | VREF against temperature at codes 0, the zero-slope code and 63 | model, every corner |
+| doc/slope_code.png | chord slope from 27 to 105 C against code | model, every corner |
+| doc/model.png | model against transistors, and their difference in mV | model, every corner |
+
+![start-up](doc/startup.png)
+![loop gain](doc/loop.png)
+![trimmed TC of the samples](doc/tc_samples.png)
+![VREF against supply](doc/supply.png)
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, draws the core, runs layout/rules.py on it, then runs `signoff run` on signoff/vref_core.toml (DRC, LVS, extraction and the core bench at the three corners, with the planted layout fault) and on signoff/vref.toml (every row of the specification on the extracted core), and prints the open items of signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, which is the state of vref.toml until the model is built.
@@ -90,4 +111,4 @@ The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI
 | layout/ | the KLayout script that draws vref_core, the one that renders doc/vref_core.png, and the rules script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures, crossings and the core's layout picture |
+| doc/ | design review, design failures, crossings, the core's layout picture, and the datasheet plots with their script |
