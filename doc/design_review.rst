@@ -33,8 +33,8 @@ Plan review
    * - R4
      - Extracted rows could be judged on the schematic, and a model could be compared on its own fit points.
      - medium
-     - vref_core has its layout key in signoff/vref.toml, so every bench simulates its extracted netlist. The model is not built yet.
-     - The vref.toml run notes that only vref_start and vref_buf are simulated from SPICE. signoff/pending rows model and model_agreement.
+     - vref_core has its layout key in signoff/vref.toml, so every bench simulates its extracted netlist. The model bench fits at -40, 27 and 105 C and at 2.7 and 3.6 V, and compares at -37.5 to 102.5 C in 5 C steps and at 2.75 to 3.55 V, so no comparison point is a fit point.
+     - The vref.toml run notes that only vref_start and vref_buf are simulated from SPICE. model_agreement row, {MODEL_ERR}.
    * - R5
      - The buffer offset budget left out the NMOS mirror load.
      - medium
@@ -134,8 +134,8 @@ Second review
    * - C5
      - A correction stuck at zero passes every window, and exchanging the drains of identical K units changes nothing that LVS compares.
      - medium
-     - No correction is built, so its fault comes with it. The layout fault exchanges the drains of an M1 finger and a diode finger.
-     - [[fault]] tests/faults/core_drain_swap.patch in signoff/vref_core.toml, caught by lvs.
+     - No correction is built, so its fault comes with it. The layout fault exchanges the drains of an M1 finger and a diode finger. The circuit fault that moves a model figure exchanges the K array's pins d4 and d5 in vref_core, which LVS can't see because the layout script draws the same wiring.
+     - [[fault]] tests/faults/core_drain_swap.patch in signoff/vref_core.toml, caught by lvs. [[fault]] tests/faults/kdac_bits_swapped.patch in signoff/vref.toml, caught by the project's zero_slope_code row (codes 34 and 35 against 16 to 22).
    * - S1
      - The common-centroid arrays interleave the diode with M1 to M4 and the K units with the generator's mirror reference, so no drawn leaf holds vref_diode, vref_gen or vref_kdac alone and LVS of each leaf fails.
      - medium
