@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import T_NOMINAL, MeasureError
+from .spice import NUMBER
 
 CODES = 64
 
@@ -99,16 +100,15 @@ def write_terms(path, terms, notes=()):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def _setting(name, text, where):
-    if name == "corner":
-        return text
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
+def _number(name, text, where):
+    # float() would also take 'nan', 'inf' and '1_0'.
+    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
         raise TermsFileError(f"{where}: {name} is not a number: {text!r}")
-    return value
+    return float(text)
+
+
+def _setting(name, text, where):
+    return text if name == "corner" else _number(name, text, where)
 
 
 def read_terms(path):
@@ -142,15 +142,7 @@ def read_terms(path):
             continue
         if len(fields) != len(COLUMNS):
             raise TermsFileError(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
-        values = []
-        for name, item in zip(COLUMNS, fields):
-            try:
-                value = float(item)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise TermsFileError(f"{where}: {name} is not a number: {item!r}")
-            values.append(value)
+        values = [_number(name, item, where) for name, item in zip(COLUMNS, fields)]
         if values[0] != len(rows):
             raise TermsFileError(f"{where}: code {fields[0]} where code {len(rows)} was expected")
         rows.append(values)
