@@ -37,9 +37,9 @@ ROWS = [
     ("Buffer phase margin", "10 pF, codes 0 and 63", "deg", "extracted", "row:buffer_phase_margin", 1),
     ("Buffer unity-gain frequency", "10 pF, codes 0 and 63", "kHz", "extracted", "log:loop.ugf_khz", 0),
     ("Start-up error, 10 us ramp", "50 us after the ramp, -40 and 105 C", "%", "extracted",
-     "row:startup_fast_ramp", 3),
+     "row:startup_fast_ramp", 4),
     ("Start-up error, 1 ms ramp", "50 us after the ramp, -40 and 105 C", "%", "extracted",
-     "row:startup_slow_ramp", 3),
+     "row:startup_slow_ramp", 4),
     ("Model against transistors", "-40 to 105 C, codes 0, trim and 63", "mV", "model", "row:model_agreement", 2),
 ]
 

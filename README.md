@@ -13,7 +13,7 @@ VREF is a MOSFET-only voltage reference with a trimmable temperature slope. It i
            └──────────────── vref_core (drawn) ───────────┘
 ```
 
-The generator, the K mirror DAC and the diode are drawn as one cell, vref_core, because their common-centroid arrays interleave devices of all three. Every bench simulates its extracted netlist (capacitance only). vref_start and vref_buf are schematics with estimated wire loads to the core. The behavioural model is still to come.
+The generator, the K mirror DAC and the diode are drawn as one cell, vref_core, because their common-centroid arrays interleave devices of all three. Every bench simulates its extracted netlist (capacitance only). vref_start and vref_buf are schematics with estimated wire loads to the core. model/vref.va is the behavioural model for chip-level runs. The [datasheet](doc/datasheet.md) gives the electrical characteristics over the corners, the trim procedure, the model and the typical curves.
 
 ## Pins
 
@@ -48,7 +48,7 @@ layout/rules.py measures two of the kit's rules on the built GDS, in addition to
 
 ## Results
 
-The figures come from one run of `make test` at commit 5f7fbbe over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics.
+The figures come from one run of `.ci/run` on a clean clone of commit 25c7b7c (`make test`), over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics. "Model" means the Verilog-A model against that same netlist.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -63,52 +63,53 @@ The figures come from one run of `make test` at commit 5f7fbbe over the corners 
 | startup_slow_ramp, 1 ms ramp, at -40 and 105 C | at most 1 % | 0.0108 % | ss_cold, -40 C | extracted | met |
 | buffer_phase_margin, codes 0 and 63 | at least 55 deg | 76.7 deg | ff_hot | extracted | met |
 | output_sigma, 30 samples, code 19 | at most 8 mV | 2.85 mV | tt | extracted | met |
-| model_agreement | at most 3 mV | no model yet | | | open |
+| model_agreement, codes 0, zero slope and 63 | at most 3 mV | 1.31 mV | ss_cold, code 63 at -12.5 C | model | met |
+| zero_slope_code (the project's own) | 16 to 22 | 18 to 19 | ss_cold (18), tt and ff_hot (19) | model fit | met |
 | tc_trimmed_stretch (stretch) | at most 60 ppm/C | 93.7 ppm/C | ss_cold sample 6 | extracted | missed |
 | line_regulation_stretch (stretch) | at most 10 mV/V | 6.14 mV/V | ss_cold | extracted | met |
 | curvature_trimmed (stretch, the project's own) | within 0.4 uV/C2 | -1.30 uV/C2 | ss_cold sample 15 | extracted | missed |
 
-At tt the trim picks code 19, where VREF is 1.026 V at 27 C, the quadratic term left at that code is -0.97 uV/C2 and the slope step to the neighbouring codes is 0.028 mV/C. I_u is 117 nA at tt and 27 C. The planted fault that cuts the start-up injector is caught by startup_fast_ramp at every corner, and the one that exchanges the drains of an M1 finger and a diode finger in the layout script is caught by LVS in the vref_core configuration.
+At tt the trim picks code 19, where VREF is 1.026 V at 27 C, the quadratic term left at that code is -0.97 uV/C2 and the slope step to the neighbouring codes is 0.028 mV/C. I_u is 117 nA at tt and 27 C. Three planted faults are each caught. Cutting the start-up injector fails startup_fast_ramp at every corner. Exchanging the K array's pins d4 and d5 on its instance in vref_core, which the layout script draws alike so that LVS still matches, moves the zero-slope code to 34 and 35 and fails zero_slope_code. Exchanging the drains of an M1 finger and a diode finger in the layout script fails LVS in the vref_core configuration.
 
-The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. A log-convex bias for the diode, a mixture of currents with different temperature exponents on a K gate line of its own, would aim at 60 ppm/C at tt. It is not built yet.
+The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. A log-convex bias for the diode, a mixture of currents with different temperature exponents on a K gate line of its own, would aim at 60 ppm/C at tt. It is not built.
+
+## Model and trim tool
+
+model/vref.va holds, for each code, VREF at 27 C, its linear and quadratic temperature terms and its line regulation, with the buffer's output resistance and the supply current. The model bench (benches/model.py) scans every code of the extracted core at -40, 27 and 105 C at the corner's supply and at 2.7 and 3.6 V at 27 C, fits the terms (vref/fit.py), compiles the model with OpenVAF and compares the two every 5 C from -37.5 to 102.5 C at codes 0, the zero-slope code and 63. It uses the same sweep deck as the trim bench (vref/sweep.py), each run afresh. The model's parameter defaults (model/vref_terms.vams, model/vref_select.vams) and the typical table vref/terms_tt.csv are written by `make terms` from a fresh model run at tt. `make model` compiles build/vref.osdi.
+
+`python3 -m vref.trim FILE` is the production trim. It reads the 27 and 105 C scans of measured parts, picks each part's code by the same function as the trim bench, and predicts the box TC with the typical quadratic term of that code. The datasheet gives the file format.
 
 ## Plots
 
-`make plots` runs the start-up, loop, trim and model benches at the three corners into build/plots (`signoff sim ... -j 3`, with the trim bench's 20 mismatch samples at each corner), and doc/plots.py then draws the pictures into doc/. Without the model bench the runs took 22 min on 3 cores, 55 CPU minutes of which went to the 63 trim runs. The script stops with an error on a missing run folder, file or figure, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. These lines leave every printed figure as it was (the logs at tt are the same before and after).
-
-The model bench is not in signoff/vref.toml yet, so `make plots` stops at the simulation until it is. The pictures below were drawn from `signoff sim signoff/vref.toml startup_fast startup_slow loop trim -j 3 --out build/plots` and `python3 doc/plots.py build/plots startup loop tc_samples supply`, which gave the figures of the results table.
+`make plots` runs the start-up, loop, trim and model benches at the three corners into build/plots, with the trim bench's 20 mismatch samples at each corner, and doc/plots.py then draws the pictures in doc/. The script stops with an error on a missing run folder, file or figure, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. These lines leave every printed figure as it was (the logs at tt are the same before and after). The pictures in doc/ are from `make plots` at commit 1513d11, which took 10 min 21 s on 8 cores and printed the same figures as the results table.
 
 | Picture | Content | Runs |
 |---|---|---|
-| doc/startup.png | VREF against time after the 10 us and the 1 ms ramps, codes 0 and 63 | the run of largest err_pct of each bench (tt at -40 C, ss_cold at -40 C) |
-| doc/loop.png | loop gain and phase of the buffer, codes 0 and 63 | loop, every corner |
-| doc/tc_samples.png | trimmed TC of every mismatch sample, with the tc_trimmed limit | trim, 20 samples at each corner |
-| doc/supply.png | VREF against supply at the trimmed code | trim, every corner without mismatch |
 | doc/vref_temperature.png | VREF against temperature at codes 0, the zero-slope code and 63 | model, every corner |
 | doc/slope_code.png | chord slope from 27 to 105 C against code | model, every corner |
+| doc/tc_samples.png | trimmed TC of every mismatch sample, with the tc_trimmed limit | trim, 20 samples at each corner |
+| doc/startup.png | VREF against time after the 10 us and the 1 ms ramps, codes 0 and 63 | the run of largest err_pct of each bench (tt at -40 C, ss_cold at -40 C) |
+| doc/loop.png | loop gain and phase of the buffer, codes 0 and 63 | loop, every corner |
+| doc/supply.png | VREF against supply at the trimmed code | trim, every corner without mismatch |
 | doc/model.png | model against transistors, and their difference in mV | model, every corner |
-
-![start-up](doc/startup.png)
-![loop gain](doc/loop.png)
-![trimmed TC of the samples](doc/tc_samples.png)
-![VREF against supply](doc/supply.png)
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, draws the core, runs layout/rules.py on it, then runs `signoff run` on signoff/vref_core.toml (DRC, LVS, extraction and the core bench at the three corners, with the planted layout fault) and on signoff/vref.toml (every row of the specification on the extracted core), and prints the open items of signoff/pending. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list, which is the state of vref.toml until the model is built.
+The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, draws the core, runs layout/rules.py on it, then runs `signoff run` on signoff/vref_core.toml (DRC, LVS, extraction and the core bench at the three corners, with the planted layout fault) and on signoff/vref.toml (every row of the specification on the extracted core, the model bench and the two circuit faults), and prints the open items of signoff/pending, which is empty. Only a last line of SIGNOFF PASS is signed off.
 
 `make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the residual curvature at the chosen code and its slope step to the neighbouring codes. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS or SIGNOFF OPEN. A run of `.ci/run` on a clean clone of commit 434949c with an empty HOME took 11 min 35 s on 8 cores, 636 s of it the vref.toml spec check, mostly the 63 trim runs at 47 to 74 CPU seconds each. It gave the figures above. Its lock check reads N/A, since a clone has no ../shared beside it, and passes in the working tree (`make test` at commit 5f7fbbe).
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 25c7b7c with an empty HOME exited 0 after 12 min 46 s on 8 cores, with SIGNOFF PASS on both configurations. The vref.toml spec check took 621 s, mostly the 63 trim runs, and its fault check 125 s. The run gave the figures above. Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the leaf cells and vref_top, SPICE |
-| benches/ | ngspice decks, the trim command bench and the crossings configuration |
-| vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit and line regulation |
+| benches/ | ngspice decks, the trim and model command benches and the crossings configuration |
+| vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit, line regulation, the model's fit, the production trim tool, the datasheet's table writer and the typical terms table |
+| model/ | the Verilog-A model and its generated parameter files |
 | layout/ | the KLayout script that draws vref_core, the one that renders doc/vref_core.png, and the rules script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures, crossings, the core's layout picture, and the datasheet plots with their script |
+| doc/ | the datasheet with its plots and their script, design review, design failures, crossings and the core's layout picture |
