@@ -54,7 +54,7 @@ def fit_transistors(folder, header, netlist, vdd):
     return terms, idd, code, problems
 
 
-def compare_control(codes, vdd):
+def compare_control(codes):
     saved = " ".join(sweep.SAVED)
     step = COMPARE_TEMPS[1] - COMPARE_TEMPS[0]
     lines = [f"save {saved}",
@@ -77,8 +77,8 @@ def compare_transistors(folder, header, netlist, vdd, codes):
     for name in [f"temp_{code}.txt" for code in codes] + ["supply.txt", "load.txt"]:
         (folder / name).unlink(missing_ok=True)
     text = sweep.bench_netlist(header, netlist, vdd, extra="Iload VREF 0 dc 0\n")
-    deck.write_text(text + "\n.control\n" + "\n".join(compare_control(codes, vdd)) + "\n.endc\n.end\n")
-    log_text, seconds = sweep.run(deck)
+    deck.write_text(text + "\n.control\n" + "\n".join(compare_control(codes)) + "\n.endc\n.end\n")
+    _, seconds = sweep.run(deck)
     print(f"comparison sweeps took {seconds:.1f} CPU seconds, log in {deck.with_suffix('.log')}")
 
     temps, problems = {}, []
