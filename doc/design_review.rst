@@ -34,7 +34,7 @@ Plan review
      - Extracted rows could be judged on the schematic, and a model could be compared on its own fit points.
      - medium
      - vref_core has its layout key in signoff/vref.toml, so every bench simulates its extracted netlist. The model bench fits at -40, 27 and 105 C and at 2.7 and 3.6 V, and compares at -37.5 to 102.5 C in 5 C steps and at 2.75 to 3.55 V, so no comparison point is a fit point.
-     - The vref.toml run notes that only vref_start and vref_buf are simulated from SPICE. model_agreement row, 1.31 mV worst (ss_cold, code 63 at -12.5 C) in the run of .ci/run at commit 25c7b7c.
+     - The vref.toml run notes that only vref_start and vref_buf are simulated from SPICE. model_agreement row, 1.31 mV worst (ss_cold, code 63 at -12.5 C) in the run of .ci/run at commit 186fde5.
    * - R5
      - The buffer offset budget left out the NMOS mirror load.
      - medium

@@ -48,7 +48,7 @@ layout/rules.py measures two of the kit's rules on the built GDS, in addition to
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 25c7b7c (`make test`), over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics. "Model" means the Verilog-A model against that same netlist.
+The figures come from one run of `.ci/run` on a clean clone of commit 186fde5 (`make test`), over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics. "Model" means the Verilog-A model against that same netlist.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The project needs `signoff`, the sign-off command of this machine. `make test` r
 
 `make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the residual curvature at the chosen code and its slope step to the neighbouring codes. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 25c7b7c with an empty HOME exited 0 after 12 min 46 s on 8 cores, with SIGNOFF PASS on both configurations. The vref.toml spec check took 621 s, mostly the 63 trim runs, and its fault check 125 s. The run gave the figures above. Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 186fde5 with an empty HOME exited 0 after 13 min 54 s on 8 cores, with SIGNOFF PASS on both configurations. The vref.toml spec check took 686 s, mostly the 63 trim runs, and its fault check 132 s. The run gave the figures above. Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
 ## Layout of the repository
 
