@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import T_NOMINAL, MeasureError
-from .spice import NUMBER
+from .spice import finite_number
 
 CODES = 64
 
@@ -101,10 +101,10 @@ def write_terms(path, terms, notes=()):
 
 
 def _number(name, text, where):
-    # float() would also take 'nan', 'inf' and '1_0'.
-    if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
+    value = finite_number(text)
+    if value is None:
         raise TermsFileError(f"{where}: {name} is not a number: {text!r}")
-    return float(text)
+    return value
 
 
 def _setting(name, text, where):

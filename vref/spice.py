@@ -24,7 +24,7 @@ def _load(source):
     return source, "ngspice output"
 
 
-def _number(token):
+def finite_number(token):
     # float() would also take 'nan', 'inf' and '1_0', none of which is a valid figure.
     if not NUMBER.fullmatch(token):
         return None
@@ -56,7 +56,7 @@ def read_table(source, columns, min_rows=1):
         if len(fields) != width:
             raise SpiceOutputError(
                 f"{origin} line {line_number}: {len(fields)} fields, expected {width}")
-        values = [_number(field) for field in fields]
+        values = [finite_number(field) for field in fields]
         if None in values:
             bad = fields[values.index(None)]
             raise SpiceOutputError(f"{origin} line {line_number}: {bad!r} is not a number")
@@ -98,7 +98,7 @@ def read_measures(source, require=None, repeats=False):
             continue
         name, rest = match.groups()
         fields = rest.split()
-        value = _number(fields[0]) if fields else None
+        value = finite_number(fields[0]) if fields else None
         if value is None:
             unparsable.setdefault(name, f"{origin} line {line_number}: {line.strip()!r}")
         else:

@@ -7,7 +7,7 @@ import numpy as np
 
 from .fit import CODES, TermsFileError, read_terms
 from .measure import MeasureError, pick_code, predicted_box_tc_ppm, slope_mv_per_c, worst
-from .spice import NUMBER
+from .spice import finite_number
 
 COLUMNS = ("part", "code", "vref27_v", "vref105_v")
 INTEGER = re.compile(r"[+-]?[0-9]+")
@@ -43,10 +43,10 @@ def _volts(name, text, where):
     if not text:
         raise PartsFileError(f"{where}: {name} is empty")
 
-    # float() would also take 'nan', 'inf' and '1_0'.
-    if not NUMBER.fullmatch(text) or not np.isfinite(float(text)):
+    value = finite_number(text)
+    if value is None:
         raise PartsFileError(f"{where}: {name} is not a number: {text!r}")
-    return float(text)
+    return value
 
 
 def read_parts(path):
