@@ -117,6 +117,60 @@ def test_pick_code_rejects(v27, v105):
         measure.pick_code(v27, v105)
 
 
+# CENTRED PICK
+
+def test_centred_pick_puts_vertex_mid_range():
+    # VREF = 1 + b (T - 27) + c (T - 27)^2, b rising 6 uV/C per code, c from -1.0 to
+    # -1.25 uV/C^2. The vertex 27 - b / 2c moves by about 3 C per code.
+    b = 6e-6 * (CODES - 25.0)
+    c = -(1.0 + 0.004 * CODES) * 1e-6
+    v27, v105 = np.full(64, 1.0), 1.0 + 78.0 * b + 78.0**2 * c
+    vertex = 27.0 - b / (2 * c)
+
+    code = measure.pick_centred_code(v27, v105, c)
+    assert 0 < code < 63
+    half_step = (vertex[code + 1] - vertex[code - 1]) / 4
+    assert abs(vertex[code] - 32.5) <= half_step
+
+    # a chord aimed at 78 c, -67 c or 67 c in wrong units misses by more than that
+    slopes = measure.slope_mv_per_c(v27, v105)
+    for target in (78e3 * c, -67e3 * c, 67 * c, 67e6 * c):
+        wrong = int(np.argmin(np.abs(slopes - target)))
+        assert abs(vertex[wrong] - 32.5) > half_step
+
+
+def test_centred_pick_of_flat_curvature():
+    # with c = 0 the centred pick is the least-slope pick
+    assert measure.pick_centred_code(scan(27.0), scan(105.0), np.zeros(64)) == \
+        measure.pick_code(scan(27.0), scan(105.0))
+
+
+def test_centred_pick_tie_takes_lower_code():
+    # codes 1 and 2 are alike, and both lie nearer the target than codes 0 and 3
+    v27 = [0.5, 0.5, 0.5, 0.5]
+    v105 = [1.0, 0.6, 0.6, 0.2]
+    assert measure.pick_centred_code(v27, v105, [1e-6, 2e-6, 2e-6, 1e-6]) == 1
+    assert measure.pick_centred_code(v27, v105[::-1], [1e-6, 2e-6, 2e-6, 1e-6]) == 1
+
+
+@pytest.mark.parametrize(
+    "v27, v105, tc2",
+    [
+        ([1.0, float("nan")], [1.0, 1.0], [1e-6, 1e-6]),
+        ([1.0, 1.0], [1.0, 1.0, 1.0], [1e-6, 1e-6]),
+        ([], [], []),
+        ([1.0, 1.0], [1.0, 1.0], [1e-6]),
+        ([1.0, 1.0], [1.0, 1.0], [[1e-6, 1e-6]]),
+        ([1.0, 1.0], [1.0, 1.0], [1e-6, float("nan")]),
+        ([1.0, 1.0], [1.0, 1.0], [float("-inf"), 1e-6]),
+    ],
+    ids=["nan_scan", "unequal_scans", "empty", "short_tc2", "two_d_tc2", "nan_tc2", "inf_tc2"],
+)
+def test_centred_pick_rejects(v27, v105, tc2):
+    with pytest.raises(MeasureError):
+        measure.pick_centred_code(v27, v105, tc2)
+
+
 # BOX TC
 
 def test_box_tc_diode_curve_closed_form():

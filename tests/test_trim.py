@@ -55,10 +55,16 @@ def tc_by_hand(part, code):
     return (max(volts) - min(volts)) / (v27 * 145.0) * 1e6
 
 
+def centred_by_hand(part):
+    # chord slope nearest 67 c of the table, over every code
+    distances = [abs(slope_by_hand(part, code) - 67.0 * table_curvature(code)) for code in range(64)]
+    return distances.index(min(distances))
+
+
 # RUNNING THE TOOL
 
-def run(capsys, parts, terms=TERMS):
-    status = trim.main([str(parts), "--terms", str(terms)])
+def run(capsys, parts, terms=TERMS, mode=None):
+    status = trim.main([str(parts), "--terms", str(terms)] + ([] if mode is None else ["--mode", mode]))
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -139,6 +145,64 @@ def test_default_terms_table(capsys, monkeypatch):
     monkeypatch.setattr(trim, "DEFAULT_TERMS", TERMS)
     assert trim.main([str(GOOD)]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "worst part P3, 95.81 ppm/C"
+
+
+# CENTRED MODE
+
+def test_least_slope_is_the_default(capsys):
+    assert run(capsys, GOOD, mode="least-slope") == run(capsys, GOOD)
+
+
+def test_centred_good_file(capsys):
+    status, out, err = run(capsys, GOOD, mode="centred")
+    assert status == 0, err
+    assert err == ""
+
+    results, last = read_report(out)
+    assert list(results) == ["P1", "P2", "P3"]
+    assert [results[part][0] for part in results] == [17, 33, 49]
+    for part, (code, slope, tc) in results.items():
+        assert code == centred_by_hand(part)
+        assert code != PICKED[part]
+        assert slope == pytest.approx(slope_by_hand(part, code) * 1e3, abs=1e-5)
+        assert tc == pytest.approx(tc_by_hand(part, code), rel=5e-4)
+    assert last.endswith(", centred trim")
+
+
+def test_centred_reversed_file_gives_the_same_worst(capsys):
+    _, forward, _ = run(capsys, GOOD, mode="centred")
+    status, out, err = run(capsys, CASES / "trim_reversed.csv", mode="centred")
+    assert status == 0, err
+
+    results, last = read_report(out)
+    assert list(results) == ["P3", "P2", "P1"]
+    assert results == read_report(forward)[0]
+    worst_part = max(results, key=lambda part: results[part][2])
+    assert last == f"worst part {worst_part}, {results[worst_part][2]:.2f} ppm/C, centred trim"
+    assert last == read_report(forward)[1]
+
+
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("trim_terms_tc2_garbled.csv", " line 27: tc2_uv_per_c2 is not a number: '-0.9x1'"),
+        ("trim_terms_tc2_missing.csv", " line 40: tc2_uv_per_c2 is not a number: ''"),
+        ("trim_terms_tc2_nan.csv", " line 54: tc2_uv_per_c2 is not a number: 'nan'"),
+        ("trim_terms_tc2_inf.csv", " line 65: tc2_uv_per_c2 is not a number: '-inf'"),
+    ],
+)
+def test_centred_bad_terms_table(capsys, name, reason):
+    assert (CASES / name).exists()
+    assert_one_error(*run(capsys, GOOD, CASES / name, mode="centred"), f"{CASES / name}{reason}")
+
+
+def test_centred_command_line():
+    done = subprocess.run([sys.executable, "-m", "vref.trim", str(GOOD), "--terms",
+                           str(CASES / "trim_terms_tc2_nan.csv"), "--mode", "centred"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.count("\n") == 1 and " line 54: " in done.stderr
 
 
 # BAD FILES

@@ -7,6 +7,11 @@ BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 ZERO_CELSIUS = 273.15
 T_NOMINAL = 27.0  # C, reference point of V27 and of the curvature term
 
+# CENTRED TRIM
+# V27 + b dT + c dT^2 with dT = T - 27 C has its vertex at 32.5 C, the middle of
+# -40 to 105 C, when b = -11 c. Its chord from 27 to 105 C is then b + 78 c = 67 c.
+CENTRED_CHORD_C = 67.0  # C
+
 # SELF-BIASED WINDOW
 IU_MIN_NA = 50.0
 IU_MAX_NA = 200.0
@@ -61,6 +66,23 @@ def pick_code(v27, v105):
 
     # argmin returns the first of equal minima, which is the lower code
     return int(np.argmin(np.abs(slope_mv_per_c(v27, v105))))
+
+
+def pick_centred_code(v27, v105, tc2):
+    """Code whose chord slope is nearest 67 tc2, the lower code on an exact tie.
+
+    tc2 holds the quadratic term of each code in V/C^2, as in a terms table read
+    by vref.fit.read_terms.
+    """
+    v27, v105 = _scans(v27, v105)
+    tc2 = np.asarray(tc2, dtype=float)
+    if tc2.shape != v27.shape:
+        raise MeasureError(f"quadratic terms have shape {tc2.shape}, the scan {v27.shape}")
+    if not np.all(np.isfinite(tc2)):
+        raise MeasureError("quadratic terms contain NaN or infinity")
+
+    target = CENTRED_CHORD_C * tc2 * 1e3  # mV/C
+    return int(np.argmin(np.abs(slope_mv_per_c(v27, v105) - target)))
 
 
 def slope_step_mv_per_c(v27, v105, code):

@@ -6,12 +6,14 @@ from pathlib import Path
 import numpy as np
 
 from .fit import CODES, TermsFileError, read_terms
-from .measure import MeasureError, pick_code, predicted_box_tc_ppm, slope_mv_per_c, worst
+from .measure import (MeasureError, pick_centred_code, pick_code, predicted_box_tc_ppm,
+                      slope_mv_per_c, worst)
 from .spice import finite_number
 
 COLUMNS = ("part", "code", "vref27_v", "vref105_v")
 INTEGER = re.compile(r"[+-]?[0-9]+")
 DEFAULT_TERMS = Path(__file__).with_name("terms_tt.csv")
+MODES = ("least-slope", "centred")
 
 
 class PartsFileError(ValueError):
@@ -103,11 +105,16 @@ def read_parts(path):
 
 # TRIM OF EACH PART
 
-def trim_parts(parts, terms, path):
+def trim_parts(parts, terms, path, mode="least-slope"):
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
     results = []
     for part, (v27, v105) in parts.items():
         try:
-            code = pick_code(v27, v105)
+            if mode == "centred":
+                code = pick_centred_code(v27, v105, terms.tc2)
+            else:
+                code = pick_code(v27, v105)
             slope = float(slope_mv_per_c(v27[code], v105[code]))
             tc = predicted_box_tc_ppm(v27[code], v105[code], terms.tc2[code])
         except MeasureError as error:
@@ -116,13 +123,16 @@ def trim_parts(parts, terms, path):
     return results
 
 
-def report(results):
+def report(results, mode="least-slope"):
     width = max(len("part"), *(len(part) for part, *_ in results))
     lines = [f"{'part':<{width}}  code  slope_mv_per_c  tc_ppm"]
     for part, code, slope, tc in results:
         lines.append(f"{part:<{width}}  {code:>4}  {slope:>14.5f}  {tc:>6.2f}")
     part, tc = worst((part, tc) for part, _, _, tc in results)
-    lines.append(f"worst part {part}, {tc:.2f} ppm/C")
+
+    # The least-slope report is kept exactly as before, so only the centred one names its mode.
+    last = f"worst part {part}, {tc:.2f} ppm/C"
+    lines.append(last if mode == "least-slope" else f"{last}, {mode} trim")
     return "\n".join(lines) + "\n"
 
 
@@ -134,17 +144,21 @@ def main(argv=None):
     parser.add_argument("parts", help="CSV with columns part, code, vref27_v and vref105_v")
     parser.add_argument("--terms", default=str(DEFAULT_TERMS),
                         help="terms table whose tc2 gives the curvature (default: %(default)s)")
+    parser.add_argument("--mode", choices=MODES, default=MODES[0],
+                        help="least-slope picks the code of least chord slope from 27 to 105 C, centred "
+                             "the code whose chord slope is nearest 67 tc2, which puts the vertex at "
+                             "32.5 C (default: %(default)s)")
     args = parser.parse_args(argv)
 
     try:
         parts = read_parts(args.parts)
         terms = read_terms(args.terms)
-        results = trim_parts(parts, terms, args.parts)
+        results = trim_parts(parts, terms, args.parts, args.mode)
     except (PartsFileError, TermsFileError) as error:
         print(error, file=sys.stderr)
         return 2
 
-    sys.stdout.write(report(results))
+    sys.stdout.write(report(results, args.mode))
     return 0
 
 
