@@ -7,22 +7,32 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vref import sweep  # noqa: E402
-from vref.measure import MeasureError, curvature_uv_per_c2, slope_step_mv_per_c, trim  # noqa: E402
+from vref.fit import TermsFileError, read_terms  # noqa: E402
+from vref.measure import (MeasureError, box_tc_ppm, curvature_uv_per_c2, pick_centred_code,  # noqa: E402
+                          slope_step_mv_per_c, trim)
 from vref.spice import SpiceOutputError, read_measures  # noqa: E402
+from vref.trim import DEFAULT_TERMS  # noqa: E402
 
 
-def evaluate(folder, log_text, vdd):
+def printed_code(log_text, name):
+    values = read_measures(log_text, require=[name], repeats=True)[name]
+    if len(values) != 1:
+        raise sweep.SweepError(f"{name} printed {len(values)} times")
+    return int(values[0])
+
+
+def evaluate(folder, log_text, vdd, tc2):
     """Figures of one trim run, or None when a point left the window."""
-    picked = read_measures(log_text, require=["picked_code"], repeats=True)["picked_code"]
-    if len(picked) != 1:
-        raise sweep.SweepError(f"picked_code printed {len(picked)} times")
-    code = int(picked[0])
+    code = printed_code(log_text, "picked_code")
+    centred_code = printed_code(log_text, "code_centred")
 
     scan, problems = sweep.read_scan(folder, sweep.scan_points(vdd))
     v27, v105 = scan["vref"]
     temps, outside = sweep.read_sweep(folder / "temp.txt", sweep.SWEEP_TEMPS, code, vdd)
     problems += outside
     line, outside = sweep.read_sweep(folder / "vsupply.txt", sweep.SWEEP_VDDS, code)
+    problems += outside
+    centred, outside = sweep.read_sweep(folder / "centred.txt", sweep.SWEEP_TEMPS, centred_code, vdd)
     problems += outside
 
     # Operating points found from zero land on the running state even when the
@@ -46,6 +56,11 @@ def evaluate(folder, log_text, vdd):
     result = trim(v27, v105, temps["sweep"], temps["vref"], line["sweep"], line["vref"])
     if result.code != code:
         raise sweep.SweepError(f"ngspice swept code {code}, but the scan gives code {result.code}")
+    scan_centred = pick_centred_code(v27, v105, tc2)
+    if scan_centred != centred_code:
+        raise sweep.SweepError(f"ngspice swept centred code {centred_code}, but the scan gives "
+                               f"code {scan_centred}")
+    centred_tc = box_tc_ppm(centred["sweep"], centred["vref"], v_nominal=float(v27[centred_code]))
     return {
         "tc_ppm": f"{result.tc_ppm:.6g}",
         "line_mv_per_v": f"{result.line_mv_per_v:.6g}",
@@ -53,6 +68,8 @@ def evaluate(folder, log_text, vdd):
         "vref27_v": f"{v27[code]:.6g}",
         "curvature_uv_per_c2": f"{curvature_uv_per_c2(temps['sweep'], temps['vref']):.6g}",
         "step_mv_per_c": f"{slope_step_mv_per_c(v27, v105, code):.6g}",
+        "code_centred": f"{centred_code}",
+        "tc_centred_ppm": f"{centred_tc:.6g}",
     }
 
 
@@ -60,14 +77,15 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "trim.sp"
-    sweep.write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
 
     try:
+        tc2 = read_terms(DEFAULT_TERMS).tc2
+        sweep.write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, tc2=tc2)
         log_text, seconds = sweep.run(deck)
         print(f"ngspice took {seconds:.1f} CPU seconds, {sweep.restarts(log_text)} operating "
               f"points found from zero, log in {deck.with_suffix('.log')}")
-        figures = evaluate(folder, log_text, vdd)
-    except (sweep.SweepError, MeasureError, SpiceOutputError) as error:
+        figures = evaluate(folder, log_text, vdd, tc2)
+    except (sweep.SweepError, MeasureError, SpiceOutputError, TermsFileError) as error:
         print(f"trim failed: {error}")
         return 1
     if figures is None:

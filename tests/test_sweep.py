@@ -75,3 +75,29 @@ def test_read_scan_rejects(tmp_path, damage):
     (tmp_path / "scan.txt").write_text(table_text(rows))
     with pytest.raises(sweep.SweepError):
         sweep.read_scan(tmp_path, [(3.3, 27.0)])
+
+
+# TRIM DECK
+
+def test_trim_deck_holds_the_centred_table(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vref_top VDD VSS D0 D1 D2 D3 D4 D5 VREF\n.ends\n")
+    tc2 = -(0.8 + 0.01 * np.arange(sweep.CODES)) * 1e-6
+    deck = tmp_path / "trim.sp"
+    sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, tc2=tc2)
+
+    # every value bracketed, in the scan's Gray order, in uV/C^2
+    line = next(line for line in deck.read_text().splitlines() if line.startswith("compose tc2_uv"))
+    values = line.split(" values ")[1].split()
+    assert all(value.startswith("(") and value.endswith(")") for value in values)
+    assert [float(value.strip("()")) for value in values] == pytest.approx(
+        [tc2[sweep.gray(index)] * 1e6 for index in range(sweep.CODES)], rel=1e-12)
+    assert "wrdata centred.txt" in deck.read_text()
+
+    with pytest.raises(sweep.SweepError):
+        sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3)
+    with pytest.raises(sweep.SweepError):
+        sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, tc2=np.append(tc2[1:], np.nan))
+
+    sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, points=[(3.3, 27.0)], trim=False)
+    assert "centred" not in deck.read_text() and "tc2_uv" not in deck.read_text()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import in_window
+from .measure import CENTRED_CHORD_C, in_window
 from .spice import read_measures, read_table
 
 TOP = Path(__file__).resolve().parent.parent / "cells" / "vref_top.spice"
@@ -179,18 +179,66 @@ def trim_control(vdd):
     ]
 
 
-def write_deck(path, header, netlist, vdd, points=None, trim=True):
-    """Write the scan deck, with the trim search after it when trim is set."""
+def centred_control(vdd, tc2):
+    """Pick the code whose chord slope is nearest 67 tc2 (tc2 in V/C^2 by code),
+    then sweep temperature at that code."""
+    tc2 = np.asarray(tc2, dtype=float)
+    if tc2.shape != (CODES,) or not np.all(np.isfinite(tc2)):
+        raise SweepError(f"the centred pick needs {CODES} finite quadratic terms")
+
+    # compose reads "-1 -2" as one difference, so every value is bracketed
+    values = " ".join(f"({tc2[gray(index)] * 1e6:.10g})" for index in range(CODES))
+    span = SCAN_TEMPS[1] - SCAN_TEMPS[0]
+    saved = " ".join(SAVED)
+    return [
+        "* CENTRED PICK",
+        "* The vectors of the least-slope pick live in the plot of the second scan.",
+        "setplot $scan1",
+        f"compose tc2_uv values {values}",
+        "let index = 0",
+        "let best_distance = 1e9",
+        f"let centred_code = {CODES}",
+        "let centred_index = 0",
+        f"while index < {CODES}",
+        f"  let cold = {{$scan0}}.vref_scan[{POINTS_PER_CODE} * index]",
+        f"  let hot = {{$scan1}}.vref_scan[{POINTS_PER_CODE} * index]",
+        f"  let distance = abs(hot - cold - {span:g} * {CENTRED_CHORD_C:g}e-6 * tc2_uv[index])",
+        "  let code = gray_codes[index]",
+        "  if (distance < best_distance) | ((distance = best_distance) & (code < centred_code))",
+        "    let best_distance = distance",
+        "    let centred_code = code",
+        "    let centred_index = index",
+        "  end",
+        "  let index = index + 1",
+        "end",
+        'echo "code_centred = $&centred_code"',
+        "alter vcode dc = $&centred_index",
+        "",
+        "* TEMPERATURE AT THE CENTRED CODE",
+        f"alter vsupply dc = {vdd:g}",
+        f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
+        f"wrdata centred.txt {saved}",
+    ]
+
+
+def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None):
+    """Write the scan deck, with the trim search after it when trim is set.
+
+    The trim search picks the least-slope code and then the centred code, which
+    needs tc2, the typical quadratic term of every code in V/C^2.
+    """
     points = scan_points(vdd) if points is None else [(float(v), float(t)) for v, t in points]
     if trim and points != scan_points(vdd):
         raise SweepError(f"the trim search needs the scan at {SCAN_TEMPS} C and {vdd} V alone")
-    for name in ("scan.txt", "temp.txt", "vsupply.txt"):
+    if trim and tc2 is None:
+        raise SweepError("the trim search needs the typical quadratic terms for its centred pick")
+    for name in ("scan.txt", "temp.txt", "vsupply.txt", "centred.txt"):
         (Path(path).parent / name).unlink(missing_ok=True)
 
     control = ["set appendwrite", f"save {' '.join(SAVED)}", "", "* CODE SCAN"]
     control += scan_control(points)
     if trim:
-        control += [""] + trim_control(vdd)
+        control += [""] + trim_control(vdd) + [""] + centred_control(vdd, tc2)
     Path(path).write_text(bench_netlist(header, netlist, vdd)
                           + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
