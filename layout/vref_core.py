@@ -30,7 +30,10 @@ NMOS_ARRAY = """
     ABABABABABABAB
     BABABABABABABA
 """
-NMOS_TAPS_BELOW = [2, 7]  # inner substrate tie strips, by pattern row
+# Inner substrate tie strips, by pattern row. They come in mirror pairs about the
+# centre row, which keeps each group's slots point-symmetric on the drawn pitch,
+# and leave at most three rows between ties to hold LU.b with margin.
+NMOS_TAPS_BELOW = [1, 3, 6, 8]
 
 # PMOS ARRAY
 PMOS_GROUPS = {
