@@ -1,14 +1,14 @@
-VREF core alone at code 14: unit current and diode voltage
+VREF core alone at code 19: unit current and diode voltage
 
 * SUPPLY AND CODE PINS
 Vsupply supply 0 {vdd}
 Rsupply supply VDD 10
 Vhigh high 0 {vdd}
-Rd0 0 D0 1k
+Rd0 high D0 1k
 Rd1 high D1 1k
-Rd2 high D2 1k
-Rd3 high D3 1k
-Rd4 0 D4 1k
+Rd2 0 D2 1k
+Rd3 0 D3 1k
+Rd4 high D4 1k
 Rd5 0 D5 1k
 
 X1 VDD 0 pbias nbias st D0 D1 D2 D3 D4 D5 kout vref_core
