@@ -37,6 +37,9 @@ Cload63 VREF63 0 10p
 save v(vref0) v(vref63) v(x0.st) v(x63.st) i(v.x0.vsense_iu) i(v.x63.vsense_iu)
 tran 0.1u 560u 0 0.5u
 wrdata startup.txt v(vref0) v(vref63)
+* Settling runs from the end of the ramp to the last sample outside 1 % of
+* vfinal, interpolated to the next one, and is zero when VREF is already inside.
+let ramp_end = 10e-6
 * CODE 0
 meas tran vout find v(vref0) at=60u
 meas tran vfinal find v(vref0) at=560u
@@ -45,6 +48,16 @@ meas tran st find v(x0.st) at=560u
 if (iu ge 50n) & (iu le 200n) & (st lt 0.1) & (vfinal ge 0.5) & (vfinal le 1.6)
   let err_pct = 100*abs(vout - vfinal)/vfinal
   echo "err_pct = $&err_pct"
+  let band = vfinal/100
+  let deviation = abs(v(vref0) - vfinal)
+  let last = vecmax(vector(length(time)) * (deviation gt band))
+  let next = last + 1
+  let crossing = time[last] + (time[next] - time[last])*(deviation[last] - band)/(deviation[last] - deviation[next])
+  let settle_us = 1e6*(crossing - ramp_end)
+  if settle_us lt 0
+    let settle_us = 0
+  end
+  echo "settle_us = $&settle_us"
 else
   echo "code 0 outside the window"
 end
@@ -56,6 +69,18 @@ meas tran st find v(x63.st) at=560u
 if (iu ge 50n) & (iu le 200n) & (st lt 0.1) & (vfinal ge 0.5) & (vfinal le 1.6)
   let err_pct = 100*abs(vout - vfinal)/vfinal
   echo "err_pct = $&err_pct"
+  let overshoot_peak_v = vecmax(v(vref63))
+  echo "overshoot_peak_v = $&overshoot_peak_v"
+  let band = vfinal/100
+  let deviation = abs(v(vref63) - vfinal)
+  let last = vecmax(vector(length(time)) * (deviation gt band))
+  let next = last + 1
+  let crossing = time[last] + (time[next] - time[last])*(deviation[last] - band)/(deviation[last] - deviation[next])
+  let settle_us = 1e6*(crossing - ramp_end)
+  if settle_us lt 0
+    let settle_us = 0
+  end
+  echo "settle_us = $&settle_us"
 else
   echo "code 63 outside the window"
 end
