@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The first cut then had a review of its own, and the amended plan (curvature correction, the drawn core, the trim sweep and the crossings) a second one. These tables keep the findings, what was done about each and the run or test that covers it. Severity is the review's. Unless a figure names another run, it comes from ``make test`` at commit 5f7fbbe, on the extracted core with vref_start and vref_buf as schematics, and is the worst over the corners tt, ss_cold and ff_hot.
+The plan was reviewed before design work began. The first cut then had a review of its own, and the amended plan (curvature correction, the drawn core, the trim sweep and the crossings) a second one. A third review read the plan's work past the brief, from the centred trim to the drawn macro and the 1.2 V variant. These tables keep the findings, what was done about each and the run or test that covers it. Severity is the review's. Unless a figure names another run, it comes from ``make test`` at commit 5f7fbbe, on the extracted core with vref_start and vref_buf as schematics, and is the worst over the corners tt, ss_cold and ff_hot.
 
 Plan review
 -----------
@@ -141,3 +141,43 @@ Second review
      - medium
      - The drawn core is one leaf, vref_core, with one layout, one analog configuration and one extracted netlist, and vref_gen, vref_diode and vref_kdac as subcircuits inside it.
      - signoff/vref_core.toml (DRC, LVS, extraction and the core bench at three corners).
+
+Third review
+------------
+
+The third review took the plan as it stood once the brief was built (commit a975954). By then the plan had added the centred trim, a tighter curvature budget, the whole macro drawn with its views, noise and supply rejection, and the 1.2 V sg13_lv variant. One reviewer read these against the landed cells, benches and sweep code and against the output files of the 63 trim runs of that commit, without running a simulation (VREF plan design review, section "Third round: past the brief"). The supply currents of D1 and D2 and the supply slopes of D4 come from those trim runs, and the other figures in the failing cases are the reviewer's hand estimates. D1, D2, D3 and D5 concern the drawn macro and the 1.2 V variant, and none of them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - If vref_top alone were listed once drawn, its 0 V sense sources would be lost, and the plan held the supply current to 6 to 24 uA in their place. The trim and model sweeps take the code pins through mid-rail, where the steering inverters draw 33 to 86 uA of crowbar current at the edge points (ss_cold to ff_hot). Every scan point would then fail that window, and no trim or model figure would be printed at any corner.
+     - high
+     - Not built yet. It belongs to the drawn-macro work, in which the configuration goes on listing the drawn leaves and the bench netlist keeps its sense sources, with wire loads taken from the macro's extraction. The configuration lists vref_core, vref_start and vref_buf today, and vref_top keeps Vsense_iu.
+     - Not built yet. The trim and model rows on the drawn leaves, and a test that compares the bench netlist with the macro's LVS schematic, come with the drawn macro.
+   * - D2
+     - A supply window cannot see a weak correction. At code 19 the supply current spans 13.90 to 14.72 uA over the tt samples, and a correction adds 1.5 uA at most. At half its share the correction lowers the K current by 12.5 % and VREF by about 25 mV, and the trim code moves from 19 to 22, inside the 16 to 22 of zero_slope_code. The trimmed TC falls back to 44 to 94 ppm/C, which still passes 150.
+     - high
+     - Not built yet, since no correction current exists. It belongs to the drawn-macro work, in which the correction's current keeps a 0 V sense in the bench netlist and has its own window in every bench.
+     - Not built yet. A planted fault that kills the correction, and a recorded run with the correction at half its share, come with the correction.
+   * - D3
+     - In the 1.2 V variant the start-up injector does not turn off when hot. At 105 C an sg13_lv_nmos of W/L 0.5 needs only about 0.10 V (tt) and 0.07 V (ff) of V_GS for 100 nA, so it still passes several nA at zero V_GS. An injector sized as in the 3.3 V part leaks 2 to 9 nA into pbias at ff_hot, where 0.1 % of an I_u near 80 nA is about 80 pA, and moves VREF by 2.6 to 5.5 mV out of a box of 8.7 mV.
+     - high
+     - Not built yet. It belongs to the 1.2 V work, in which every device that must be off is a series stack or has its source switched off, and channel leakage is added to the variant's list of differences.
+     - Not built yet. A DC run at ff, 1.32 V and 105 C that prints the injector's current with st held at VSS comes with the variant.
+   * - D4
+     - The planned 40 dB supply-rejection row has almost no margin at 3.6 V. In the supply sweeps at the trim code, the local slope of VREF against VDD grows from 3 to 5 mV/V near 2.7 V to 8.3 to 9.7 mV/V between 3.5 and 3.6 V, which is about -40.3 to -41.6 dB at 100 Hz. A correction that raises S to the allowed 0.22 V would take it below 40 dB.
+     - medium
+     - Being mended in the supply-slope work, before the correction. The cause of the rise above 3.3 V is to be found and removed, and the trim bench will print the largest local supply slope.
+     - The project's own supply_slope row on the trim bench, at most 5 mV/V at every corner. Result: not run yet.
+   * - D5
+     - A fault patch that edits a schematic alone misses a drawn leaf. The injector fault changes only the start-up schematic. Once vref_start is drawn, the benches simulate its extraction, in which the injector is still wired, so startup_fast_ramp passes with the fault in place, or the fault is caught only through an LVS mismatch.
+     - medium
+     - Not built yet. It belongs to the drawn-macro work, in which a fault in a drawn leaf patches its schematic and its layout script together and is rebuilt with ``make layout``. vref_start is a schematic today, so the injector fault still reaches the benches and fails startup_fast_ramp at every corner.
+     - Not built yet. ``signoff run signoff/vref.toml --only faults`` once the leaves are drawn.
