@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from vref import sweep  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
 from vref.measure import (MeasureError, box_tc_ppm, curvature_uv_per_c2, pick_centred_code,  # noqa: E402
-                          slope_step_mv_per_c, trim)
+                          slope_step_mv_per_c, supply_slope_mv_per_v, trim)
 from vref.spice import SpiceOutputError, read_measures  # noqa: E402
 from vref.trim import DEFAULT_TERMS  # noqa: E402
 
@@ -64,6 +64,7 @@ def evaluate(folder, log_text, vdd, tc2):
     return {
         "tc_ppm": f"{result.tc_ppm:.6g}",
         "line_mv_per_v": f"{result.line_mv_per_v:.6g}",
+        "supply_slope_mv_per_v": f"{supply_slope_mv_per_v(line['sweep'], line['vref']):.6g}",
         "code": f"{code}",
         "vref27_v": f"{v27[code]:.6g}",
         "curvature_uv_per_c2": f"{curvature_uv_per_c2(temps['sweep'], temps['vref']):.6g}",

@@ -394,6 +394,35 @@ def test_line_regulation_rejects(vdds, volts):
         measure.line_regulation_mv_per_v(vdds, volts)
 
 
+def test_supply_slope_finds_the_steep_end():
+    # 3 mV/V up to 3.3 V, then 9 mV/V; the line regulation averages to 5 mV/V
+    vdds = np.array([2.7, 3.0, 3.3, 3.6])
+    volts = 1.0 + 0.003 * np.minimum(vdds - 2.7, 0.6) + 0.009 * np.maximum(vdds - 3.3, 0.0)
+    assert measure.supply_slope_mv_per_v(vdds, volts) == pytest.approx(9.0)
+    assert measure.line_regulation_mv_per_v(vdds, volts) == pytest.approx(5.0)
+
+
+def test_supply_slope_takes_magnitude():
+    vdds = [2.7, 3.0, 3.3, 3.6]
+    volts = [1.000, 1.001, 0.9995, 1.0]
+    assert measure.supply_slope_mv_per_v(vdds, volts) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize(
+    "vdds, volts",
+    [
+        ([2.7, 3.6], [1.0, 1.0]),
+        ([3.6, 3.3, 2.7], [1.0, 1.0, 1.0]),
+        ([2.7, 3.3, 3.6], [1.0, float("inf"), 1.0]),
+        ([2.7, 3.3, 3.6], [1.0, 1.0]),
+    ],
+    ids=["two_points", "descending", "inf", "unequal"],
+)
+def test_supply_slope_rejects(vdds, volts):
+    with pytest.raises(MeasureError):
+        measure.supply_slope_mv_per_v(vdds, volts)
+
+
 # WORST AND BEST
 
 CORNERS = [("tt", 80.0), ("ss_cold", 140.0), ("ff_hot", 95.0)]

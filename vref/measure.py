@@ -139,6 +139,16 @@ def line_regulation_mv_per_v(vdds, volts):
     return float((volts.max() - volts.min()) / (vdds[-1] - vdds[0]) * 1e3)
 
 
+def supply_slope_mv_per_v(vdds, volts):
+    """Largest magnitude of the local slope between neighbouring supply points, in mV/V.
+
+    The line regulation averages the slope over the whole span. Supply rejection
+    at low frequency follows the local slope, which can be steeper at one end.
+    """
+    vdds, volts = _curve(vdds, volts)
+    return float(np.max(np.abs(np.diff(volts) / np.diff(vdds))) * 1e3)
+
+
 # WORST AND BEST OF A SET
 
 def worst(items, key=None, sense="max"):
