@@ -90,3 +90,14 @@ Model bench stopped on a stale parameter file
 The model's parameter declarations (model/vref_terms.vams) are generated from the typical terms table, and the model bench compiles model/vref.va with them before it passes its own fit on a .model line. When the supply current went from a line in the code (idd0, idd_lsb) to one figure (idd), the fit and the model were changed but the generated file still declared the old names, and `make terms` stopped in OpenVAF with "'idd' was not found in the current scope". The supply current had been fitted as a line because the steering might have switched units off, but the scan showed 14.3 uA at every code with a slope of -0.08 nA per code, since unselected units are steered to VSS.
 
 Fix: the parameter files were written again from the table, and `make terms` then ran through. tests/test_fit.py writes the files from vref/terms_tt.csv and compares them with the committed ones, so a stale file now fails the Python tests before any simulation.
+
+Supply slope rising to 9 mV/V near 3.6 V
+----------------------------------------
+
+The trim bench's supply sweeps at the trim code gave a line regulation of 4.7 to 6.1 mV/V from 2.7 to 3.6 V, but the local slope of VREF against VDD rose from 3 to 5 mV/V near 2.7 V to 8.3 to 9.7 mV/V between 3.5 and 3.6 V. The supply rejection at low frequency follows the local slope, about -41 dB at 3.6 V, which left no room for the 40 dB we plan for the whole macro.
+
+Cause: M2's drain. It sat on pbias, about 2.2 V above x at 3.3 V, so its drain-source voltage followed the supply one for one. Its barrier lowering and its impact ionisation then raised M2's current with the supply, and the loop, which compares M2 with M1, turned that into a rise of I_u. Scratch DC sweeps of the supply at code 19 on the schematic cells of commit 22b8b91 show it. The plain circuit gave a local slope of 3.7 to 8.2 mV/V at tt (27 C), 5.0 to 9.2 mV/V at ss (-40 C) and 3.1 to 8.5 mV/V at ff (105 C), with I_u rising by 1.7 %/V at the bottom and 3.8 %/V at the top at tt. The slope equalled that of kout, so the buffer adds nothing. Holding the drain of one device at a time at a fixed distance from its supply rail, with a voltage-controlled source and a current-controlled source returning its current to the old node, took out 10 % of the slope for XP1, 2 % for XP3 and nothing for XP4, and the start-up's pull-up and injector on a supply of their own changed nothing. Holding M2's drain at pbias less the change of the supply from 3.3 V left 0.68 to 0.82 mV/V at tt, 0.75 to 0.87 at ss and 0.71 to 0.92 at ff. M2's drain current exceeded its source current by 5 pA at 2.7 V and 1.38 nA at 3.6 V at tt, the impact-ionisation share, which grows exponentially with the drain voltage and gives the rise at the top.
+
+A first fix put a 3-unit NMOS cascode with its gate on g2 under pbias and nothing else. The local slope fell to at most 2.6, 3.0 and 2.7 mV/V (tt, ss, ff), but I_u lost the barrier lowering that had lowered its temperature exponent, which went from 0.29 to 0.37 at tt. The quadratic term at the trim code went from -0.97 to -1.23 uV/C2 at tt, -1.37 at ss_cold and -1.07 at ff_hot, the trimmed TC from 74 to 92 ppm/C at tt and 102 at ss_cold, and the centred TC, still read with the typical terms of the old core, to 68 ppm/C at ss_cold, past its 60 ppm/C row (`signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --samples 0 --schematic`). It was dropped.
+
+Fix: M2 has a 4-unit cascode with its gate on g2, which holds M2's drain near 0.35 V, and M1 has 15 units per series device instead of 16. Scratch temperature sweeps of I_u at code 19 picked that step. Cascoded, M2 at 68 units would have given the old exponent and curvature back, but the array has no room for four more M2 fingers, and M1 at 15 units gives a lower exponent (0.15 at tt), which leaves less curvature at the trim code. The cascode takes four M1 slots of the NMOS array. On the extracted core (`signoff sim signoff/vref.toml trim slope supply loop startup_fast startup_slow mismatch --corner tt,ss_cold,ff_hot`, with the 20 mismatch samples of each corner) the largest local supply slope is 2.14 to 2.58 mV/V over the three corners, the line regulation 1.13 to 1.37 mV/V, and the quadratic term at the trim code -0.60, -0.81 and -0.34 uV/C2 at tt, ss_cold and ff_hot. The trimmed TC is 14 to 69 ppm/C over the 60 samples, against 47 to 94 before. I_u rose from 117 to 135 nA at tt, and the supply current at code 63 from 14.31 to 16.54 uA. The start-up error after the 10 us ramp is 0.284 % at worst (ss_cold, -40 C), the phase margin 78.8 degrees at worst (ff_hot) and the output sigma 2.89 mV at tt. The trim code stays at 19. The cascode's own impact ionisation is what is left of the rise at 3.6 V.

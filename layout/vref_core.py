@@ -12,6 +12,7 @@ GDS = ROOT / "build" / "gds" / "vref_core.gds"
 NMOS_GROUPS = {
     "A": r"xgen\.XM1[a-d]",
     "B": r"xgen\.XM2",
+    "K": r"xgen\.XMC",
     "C": r"xgen\.XM3[a-z]",
     "E": r"xgen\.XM4[a-d]",
     "R": r"xgen\.XMR",
@@ -20,13 +21,13 @@ NMOS_GROUPS = {
 NMOS_ARRAY = """
     ABABABABABABAB
     BABABABABABABA
-    ABABABABABABAB
-    BABABABABABABA
+    ABABABKBABABAB
+    BABABABKBABABA
     ABAECEDDECEBAB
     BA.CDDR.DDC.AB
     BABECEDDECEABA
-    ABABABABABABAB
-    BABABABABABABA
+    ABABABKBABABAB
+    BABABABKBABABA
     ABABABABABABAB
     BABABABABABABA
 """
@@ -71,17 +72,17 @@ INVERTER_ROW = [rf"xkdac\.XI{bit}N" for bit in range(6)]  # each under its PMOS
 # PORTS AND NETS
 PORTS = {"vdd": "top", "vss": "bottom", "pbias": "right", "st": "right", "nbias": "right", "kout": "right"}
 PORTS.update({f"d{bit}": "top" for bit in range(6)})
-FIRST = ["pbias", "kout", "xgen.g1", "xgen.x", "xgen.g2"]  # trunks placed first, nearest their devices
+FIRST = ["xgen.m2d", "kout", "xgen.g1", "xgen.x", "xgen.g2"]  # trunks placed first, nearest their devices
 
 # TRACKS AND TRUNKS
-# pbias, g1 and x never take neighbouring tracks in a row, and the first trunks
+# pbias, m2d, g1 and x never take neighbouring tracks in a row, and the first trunks
 # keep TRUNK_GAP slots apart, to keep the coupling between them low.
-QUIET = ["pbias", "xgen.g1", "xgen.x"]
+QUIET = ["pbias", "xgen.m2d", "xgen.g1", "xgen.x"]
 TRUNK_GAP = 4
 # Tracks that a net holds in every row of a kind, from the bottom (negative from
-# the top). In the NMOS rows pbias and x run above the gate poly of g1 between vss
+# the top). In the NMOS rows m2d and x run above the gate poly of g1 between vss
 # screens, and the bottom vss track screens the top track of the row below.
-PINNED = {"nmos": [(0, "vss"), (-1, "pbias"), (-2, "vss"), (-3, "xgen.x"), (-5, "vss")], "pmos": [(0, "vdd")]}
+PINNED = {"nmos": [(0, "vss"), (-1, "xgen.m2d"), (-2, "vss"), (-3, "xgen.x"), (-5, "vss")], "pmos": [(0, "vdd")]}
 PREFER = {"nmos": {"xgen.g1": "middle"}, "pmos": {"xgen.g1": "top"}}  # in the PMOS rows above the pbias gate poly
 
 # RULES AND PITCHES (um)
