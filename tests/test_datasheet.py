@@ -74,6 +74,38 @@ def test_missing_figure_fails(tmp_path):
         datasheet.table(tmp_path / "run")
 
 
+def test_runs_at_two_temperatures(tmp_path):
+    make_run(tmp_path / "run")
+    for index, corner in enumerate(CORNERS):
+        plain = tmp_path / "run" / "spec" / "startup_fast" / corner
+        names = [line.split(" = ")[0] for line in (plain / "command.log").read_text().splitlines() if " = " in line]
+        for temp, scale in (("-40", 1.0), ("105", 2.0)):
+            run = plain.parent / f"{corner}_temp_{temp}"
+            run.mkdir()
+            (run / "run.log").write_text("".join(f"{name} = {10.0 * (index + 1) * scale}\n" for name in names))
+        (plain / "command.log").unlink()
+        plain.rmdir()
+    table = characteristics_of(tmp_path)
+    # tt 10 and 20, ss_cold 20 and 40, ff_hot 30 and 60; the typical figure is the median at tt
+    assert table["Peak of VREF at power-up, code 63"][2:5] == ["10.000", "15.000", "60.000"]
+
+
+def test_missing_temperature_run_fails(tmp_path):
+    make_run(tmp_path / "run")
+    plain = tmp_path / "run" / "spec" / "startup_fast" / "ss_cold"
+    (plain / "command.log").unlink()
+    plain.rmdir()
+    with pytest.raises(datasheet.DatasheetError, match="no run of the startup_fast bench"):
+        datasheet.table(tmp_path / "run")
+
+
+def characteristics_of(folder):
+    document = folder / "datasheet.md"
+    document.write_text(f"{datasheet.BEGIN}\n{datasheet.END}\n")
+    assert datasheet.main([str(folder / "run"), "--run", "x", "--document", str(document)]) == 0
+    return characteristics(document.read_text())
+
+
 def test_document_needs_one_block(tmp_path):
     make_run(tmp_path / "run")
     document = tmp_path / "datasheet.md"

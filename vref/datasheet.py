@@ -30,8 +30,13 @@ ROWS = [
     ("TC after trim, mismatch samples", "-40 to 105 C, 20 samples a corner", "ppm/C", "extracted",
      "row:tc_trimmed", 1),
     ("Curvature at the trim code", "-40 to 105 C", "uV/C2", "extracted", "log:trim.curvature_uv_per_c2", 2),
+    ("Trim code, centred", "vertex at 32.5 C", "code", "extracted", "log:trim.code_centred", 0),
+    ("TC after centred trim, box method", "-40 to 105 C, plain corners and 20 samples a corner", "ppm/C",
+     "extracted", "row:tc_centred", 1),
     ("Output sigma before trim", "code 19, 27 C, 30 samples", "mV", "extracted", "row:output_sigma", 2),
     ("Line regulation at the trim code", "2.7 to 3.6 V", "mV/V", "extracted", "row:line_regulation", 2),
+    ("Largest local supply slope at the trim code", "2.7 to 3.6 V in 0.1 V steps", "mV/V", "extracted",
+     "row:supply_slope", 2),
     ("Supply current", "code 63, 3.3 V, 27 C", "uA", "extracted", "row:supply_current", 2),
     ("Output resistance", "DC, trim code", "ohm", "extracted", "log:model.rout_ohm", 1),
     ("Buffer phase margin", "10 pF, codes 0 and 63", "deg", "extracted", "row:buffer_phase_margin", 1),
@@ -40,6 +45,10 @@ ROWS = [
      "row:startup_fast_ramp", 4),
     ("Start-up error, 1 ms ramp", "50 us after the ramp, -40 and 105 C", "%", "extracted",
      "row:startup_slow_ramp", 4),
+    ("Peak of VREF at power-up, code 63", "10 us ramp, -40 and 105 C", "V", "extracted",
+     "log:startup_fast.overshoot_peak_v", 3),
+    ("Settling to 1 % after the 10 us ramp", "codes 0 and 63, -40 and 105 C", "us", "extracted",
+     "log:startup_fast.settle_us", 1),
     ("Model against transistors", "-40 to 105 C, codes 0, trim and 63", "mV", "model", "row:model_agreement", 2),
 ]
 
@@ -69,15 +78,20 @@ def read_rows(folder):
 def read_logged(folder, bench, figure):
     values = []
     for corner in CORNERS:
-        run = Path(folder) / "spec" / bench / corner
-        logs = [run / name for name in ("command.log", "run.log") if (run / name).exists()]
-        if not logs:
-            raise DatasheetError(f"{run}: no log of the {bench} bench")
-        try:
-            found = read_measures(logs[0], require=[figure], repeats=True)[figure]
-        except SpiceOutputError as error:
-            raise DatasheetError(str(error)) from error
-        values += [(corner, value) for value in found]
+        # a bench run at several temperatures has a folder for each, such as tt_temp_-40
+        plain = Path(folder) / "spec" / bench / corner
+        runs = [plain] if plain.is_dir() else sorted(plain.parent.glob(f"{corner}_temp_*"))
+        if not runs:
+            raise DatasheetError(f"{plain}: no run of the {bench} bench")
+        for run in runs:
+            logs = [run / name for name in ("command.log", "run.log") if (run / name).exists()]
+            if not logs:
+                raise DatasheetError(f"{run}: no log of the {bench} bench")
+            try:
+                found = read_measures(logs[0], require=[figure], repeats=True)[figure]
+            except SpiceOutputError as error:
+                raise DatasheetError(str(error)) from error
+            values += [(corner, value) for value in found]
     return values
 
 
