@@ -174,8 +174,8 @@ The third review took the plan as it stood once the brief was built (commit a975
    * - D4
      - The planned 40 dB supply-rejection row has almost no margin at 3.6 V. In the supply sweeps at the trim code, the local slope of VREF against VDD grows from 3 to 5 mV/V near 2.7 V to 8.3 to 9.7 mV/V between 3.5 and 3.6 V, which is about -40.3 to -41.6 dB at 100 Hz. A correction that raises S to the allowed 0.22 V would take it below 40 dB.
      - medium
-     - Being mended in the supply-slope work, before the correction. The cause of the rise above 3.3 V is to be found and removed, and the trim bench will print the largest local supply slope.
-     - The project's own supply_slope row on the trim bench, at most 5 mV/V at every corner. Result: not run yet.
+     - Mended before the correction. The cause was M2's drain on pbias, whose barrier lowering and impact ionisation followed the supply and were amplified by the generator's loop (design failures note, "Supply slope rising to 9 mV/V near 3.6 V"). M2 has a 4-unit cascode with its gate on g2, and M1 one unit less in each series device. The trim bench prints the largest local supply slope.
+     - The project's own supply_slope row on the trim bench, at most 5 mV/V at every corner: 2.14 to 2.58 mV/V (ss_cold worst), against 8.3 to 9.7 mV/V before, in the run of .ci/run on a clean clone of commit 1576a31. The PSRR bench itself comes with the drawn macro and is not built.
    * - D5
      - A fault patch that edits a schematic alone misses a drawn leaf. The injector fault changes only the start-up schematic. Once vref_start is drawn, the benches simulate its extraction, in which the injector is still wired, so startup_fast_ramp passes with the fault in place, or the fault is caught only through an LVS mismatch.
      - medium

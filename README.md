@@ -29,7 +29,7 @@ The generator, the K mirror DAC and the diode are drawn as one cell, vref_core, 
 | Cell | Function |
 |---|---|
 | vref_core | the drawn leaf: vref_gen, vref_kdac and vref_diode as subcircuits |
-| vref_gen | self-cascode (Oguey type) generator, an 8-unit reference for pbias, a 4-unit M3 branch and one I_u branch (nbias) for the buffer |
+| vref_gen | self-cascode (Oguey type) generator with a cascode on M2, an 8-unit reference for pbias, a 4-unit M3 branch and one I_u branch (nbias) for the buffer |
 | vref_start | static start-up, a 32-device PMOS pull-up of about 0.1 uA and an injector on pbias |
 | vref_kdac | 64 PMOS units (W 1 um, L 16 um) steered to kout or to VSS by the code, each unit its own instance |
 | vref_diode | grounded sg13_hv_nmos diode, 4 in series by 2 in parallel of the generator unit |
@@ -42,53 +42,69 @@ cells/vref_kdac.spice is typed out by cells/vref_kdac.py (`make netlists`). The 
 
 ![vref_core](doc/vref_core.png)
 
-layout/vref_core.py draws vref_core from the kit's nmosHV and pmosHV cells (`make layout`, into build/gds/vref_core.gds). The lower array holds the 151 NMOS unit fingers of M1 to M4, the release device and the diode in a common-centroid pattern with a dummy ring and three substrate tie strips. The upper array holds the 85 PMOS units of the generator's mirror and the K array, each bit point-symmetric about the centre, in one NWell with a dummy ring. The steering switches and inverters sit above it, with the code pins on the top edge and pbias, st, nbias and kout on the right edge. The cell is 177.8 um by 185.3 um, 32943 um2. The picture is rendered by layout/vref_core_png.py (`make layout-png`).
+layout/vref_core.py draws vref_core from the kit's nmosHV and pmosHV cells (`make layout`, into build/gds/vref_core.gds). The lower array holds the 151 NMOS unit fingers of M1 to M4, M2's cascode, the release device and the diode in a common-centroid pattern with a dummy ring and four inner substrate tie strips in mirror pairs. The upper array holds the 85 PMOS units of the generator's mirror and the K array, each bit point-symmetric about the centre, in one NWell with a dummy ring. The steering switches and inverters sit above it, with the code pins on the top edge and pbias, st, nbias and kout on the right edge. The cell is 177.8 um by 188.5 um, 33512 um2. The picture is rendered by layout/vref_core_png.py (`make layout-png`).
 
-layout/rules.py measures two of the kit's rules on the built GDS, in addition to the kit's DRC deck: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2. It exits 1 on a violation and 2 on a file it can't read. Small layouts drawn to check the script, run once through the kit's own deck (run_drc.py) outside CI, showed that deck missing two wide lines facing each other, a notch in a wide line, and an N+ area whose far corner lay 21.2 um from a tie, each of which the script reports. The farthest N+ point of the core is 19.75 um from a tie.
+layout/rules.py measures two of the kit's rules on the built GDS, in addition to the kit's DRC deck: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2. It exits 1 on a violation and 2 on a file it can't read. Small layouts drawn to check the script, run once through the kit's own deck (run_drc.py) outside CI, showed that deck missing two wide lines facing each other, a notch in a wide line, and an N+ area whose far corner lay 21.2 um from a tie, each of which the script reports. The farthest N+ point of the core is 12.05 um from a tie.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 186fde5 (`make test`), over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics. "Model" means the Verilog-A model against that same netlist.
+The figures come from one run of `.ci/run` on a clean clone of commit 1576a31 (`make run`, then `make test`), over the corners tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics. "Model" means the Verilog-A model against that same netlist.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| function_tt, box TC after the 27 and 105 C trim | at most 150 ppm/C | 74.3 ppm/C | tt | extracted | met |
-| function_corners | at most 150 ppm/C | 76.7 ppm/C | ss_cold | extracted | met |
-| tc_trimmed, 20 mismatch samples at each corner | at most 150 ppm/C | 93.7 ppm/C | ss_cold sample 6 | extracted | met |
-| slope_negative, code 0 | at most -0.5 mV/C | -0.813 mV/C | ff_hot | extracted | met |
-| slope_positive, code 63 | at least 0.5 mV/C | 0.913 mV/C | ff_hot | extracted | met |
-| line_regulation, 2.7 to 3.6 V | at most 30 mV/V | 6.14 mV/V | ss_cold | extracted | met |
-| supply_current, code 63 | at most 20 uA | 14.31 uA | tt | extracted | met |
-| startup_fast_ramp, 10 us ramp, at -40 and 105 C | at most 1 % | 0.295 % | tt, -40 C | extracted | met |
-| startup_slow_ramp, 1 ms ramp, at -40 and 105 C | at most 1 % | 0.0108 % | ss_cold, -40 C | extracted | met |
-| buffer_phase_margin, codes 0 and 63 | at least 55 deg | 76.7 deg | ff_hot | extracted | met |
-| output_sigma, 30 samples, code 19 | at most 8 mV | 2.85 mV | tt | extracted | met |
-| model_agreement, codes 0, zero slope and 63 | at most 3 mV | 1.31 mV | ss_cold, code 63 at -12.5 C | model | met |
-| zero_slope_code (the project's own) | 16 to 22 | 18 to 19 | ss_cold (18), tt and ff_hot (19) | model fit | met |
-| tc_trimmed_stretch (stretch) | at most 60 ppm/C | 93.7 ppm/C | ss_cold sample 6 | extracted | missed |
-| line_regulation_stretch (stretch) | at most 10 mV/V | 6.14 mV/V | ss_cold | extracted | met |
-| curvature_trimmed (stretch, the project's own) | within 0.4 uV/C2 | -1.30 uV/C2 | ss_cold sample 15 | extracted | missed |
+| function_tt, box TC after the 27 and 105 C trim | at most 150 ppm/C | 44.0 ppm/C | tt | extracted | met |
+| function_corners | at most 150 ppm/C | 64.2 ppm/C | ss_cold | extracted | met |
+| tc_trimmed, 20 mismatch samples at each corner | at most 150 ppm/C | 68.9 ppm/C | ss_cold sample 11 | extracted | met |
+| slope_negative, code 0 | at most -0.5 mV/C | -0.826 mV/C | ff_hot | extracted | met |
+| slope_positive, code 63 | at least 0.5 mV/C | 0.885 mV/C | ff_hot | extracted | met |
+| line_regulation, 2.7 to 3.6 V | at most 30 mV/V | 1.37 mV/V | ss_cold | extracted | met |
+| supply_current, code 63 | at most 20 uA | 16.54 uA | tt | extracted | met |
+| startup_fast_ramp, 10 us ramp, at -40 and 105 C | at most 1 % | 0.284 % | ss_cold, -40 C | extracted | met |
+| startup_slow_ramp, 1 ms ramp, at -40 and 105 C | at most 1 % | 0.0027 % | ss_cold, -40 C | extracted | met |
+| buffer_phase_margin, codes 0 and 63 | at least 55 deg | 78.8 deg | ff_hot | extracted | met |
+| output_sigma, 30 samples, code 19 | at most 8 mV | 2.89 mV | tt | extracted | met |
+| model_agreement, codes 0, zero slope and 63 | at most 3 mV | 1.12 mV | ss_cold | model | met |
+| zero_slope_code (the project's own) | 16 to 22 | 19 | every corner | model fit | met |
+| supply_slope, largest local slope from 2.7 to 3.6 V (the project's own) | at most 5 mV/V | 2.58 mV/V | ss_cold | extracted | met |
+| tc_centred, centred trim, 20 samples at each corner (the project's own) | at most 60 ppm/C | 44.2 ppm/C | ss_cold sample 13 | extracted | met |
+| tc_trimmed_stretch (stretch) | at most 60 ppm/C | 68.9 ppm/C | ss_cold sample 11 | extracted | missed on 7 of 63 |
+| line_regulation_stretch (stretch) | at most 10 mV/V | 1.37 mV/V | ss_cold | extracted | met |
+| curvature_trimmed (stretch, the project's own) | within 0.4 uV/C2 | -0.91 uV/C2 | ss_cold sample 16 | extracted | missed on 45 of 63 |
+| tc_centred_stretch (stretch, the project's own) | at most 40 ppm/C | 44.2 ppm/C | ss_cold sample 13 | extracted | missed on 4 of 63 |
 
-At tt the trim picks code 19, where VREF is 1.026 V at 27 C, the quadratic term left at that code is -0.97 uV/C2 and the slope step to the neighbouring codes is 0.028 mV/C. I_u is 117 nA at tt and 27 C. Three planted faults are each caught. Cutting the start-up injector fails startup_fast_ramp at every corner. Exchanging the K array's pins d4 and d5 on its instance in vref_core, which the layout script draws alike so that LVS still matches, moves the zero-slope code to 34 and 35 and fails zero_slope_code. Exchanging the drains of an M1 finger and a diode finger in the layout script fails LVS in the vref_core configuration.
+At tt the trim picks code 19, where VREF is 1.0585 V at 27 C, the quadratic term left at that code is -0.59 uV/C2 and the slope step to the neighbouring codes is 0.029 mV/C. The centred trim picks code 17 at tt. I_u is 135 nA at tt and 27 C. Over the 63 trim runs the least-slope trim gives 14.2 to 68.9 ppm/C and the centred trim 16.7 to 44.2 ppm/C. Three planted faults are each caught. Cutting the start-up injector fails startup_fast_ramp at every corner. Exchanging the K array's pins d4 and d5 on its instance in vref_core, which the layout script draws alike so that LVS still matches, moves the zero-slope code and fails zero_slope_code. Exchanging the drains of an M1 finger and a diode finger in the layout script fails LVS in the vref_core configuration.
 
-The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. A log-convex bias for the diode, a mixture of currents with different temperature exponents on a K gate line of its own, would aim at 60 ppm/C at tt. It is not built.
+The local slope of VREF against the supply is 2.1 to 2.6 mV/V at worst over the three corners, against 8.3 to 9.7 mV/V near 3.6 V before M2 of the generator had its cascode. M2's drain had followed the supply, and its barrier lowering and impact ionisation, amplified by the generator's loop, raised I_u with the supply (design failures note, "Supply slope rising to 9 mV/V near 3.6 V"). The cascode and one unit less in each M1 device also lowered the bias exponent, which took the quadratic term at the trim code from -0.97 to -0.59 uV/C2 at tt.
+
+The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion level, about -1.7 uV/C2, less the part that the generator's sizing takes out. The design failures note gives the analysis under "TC after trim above 150 ppm/C on some samples" and "Generator resized for curvature, sigma and start-up". The crossings note gives each block's shortest bench at the supply, temperature and passive pairings outside the three corners, and the design review note lists the review findings with the runs that cover them. A log-convex bias for the diode, a mixture of currents with different temperature exponents on a K gate line of its own, would aim at the 60 ppm/C stretch on every sample. It is not built.
 
 ## Model and trim tool
 
 model/vref.va holds, for each code, VREF at 27 C, its linear and quadratic temperature terms and its line regulation, with the buffer's output resistance and the supply current. The model bench (benches/model.py) scans every code of the extracted core at -40, 27 and 105 C at the corner's supply and at 2.7 and 3.6 V at 27 C, fits the terms (vref/fit.py), compiles the model with OpenVAF and compares the two every 5 C from -37.5 to 102.5 C at codes 0, the zero-slope code and 63. It uses the same sweep deck as the trim bench (vref/sweep.py), each run afresh. The model's parameter defaults (model/vref_terms.vams, model/vref_select.vams) and the typical table vref/terms_tt.csv are written by `make terms` from a fresh model run at tt. `make model` compiles build/vref.osdi.
 
-`python3 -m vref.trim FILE` is the production trim. It reads the 27 and 105 C scans of measured parts, picks each part's code by the same function as the trim bench, and predicts the box TC with the typical quadratic term of that code. The datasheet gives the file format.
+`python3 -m vref.trim FILE` is the production trim. It reads the 27 and 105 C scans of measured parts, picks each part's code by the same function as the trim bench, and predicts the box TC with the typical quadratic term of that code. `--mode centred` picks the centred code instead (next section). The datasheet gives the file format.
+
+## Trim modes
+
+Both modes pick a code from the same two scans at 27 and 105 C, in the trim bench and in the production trim alike.
+
+| Mode | Rule | Test floor |
+|---|---|---|
+| least slope (the specification's, and the default) | the code of least chord slope from 27 to 105 C | `python3 -m vref.trim parts.csv` |
+| centred | the code whose chord slope is nearest 67 c, with c that code's quadratic term in vref/terms_tt.csv | `python3 -m vref.trim --mode centred parts.csv` |
+
+A part whose VREF is b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the middle of -40 to 105 C, when its chord from 27 to 105 C is 67 c. The box then holds 5256 |c| instead of the 11236 |c| that a zero chord leaves. Every locked row uses the least-slope code. The trim bench also picks the centred code and prints code_centred and tc_centred_ppm, the box TC of its own temperature sweep at that code, held by the project's rows tc_centred (60 ppm/C) and tc_centred_stretch (40 ppm/C). The centred mode reads the typical curvature of each code, since the test floor does not know the part's corner, so it centres slow and fast parts less well than typical ones.
 
 ## Plots
 
-`make plots` runs the start-up, loop, trim and model benches at the three corners into build/plots, with the trim bench's 20 mismatch samples at each corner, and doc/plots.py then draws the pictures in doc/. The script stops with an error on a missing run folder, file or figure, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. These lines leave every printed figure as it was (the logs at tt are the same before and after). The pictures in doc/ are from `make plots` at commit 1513d11, which took 10 min 21 s on 8 cores and printed the same figures as the results table.
+`make plots` runs the start-up, loop, trim and model benches at the three corners into build/plots, with the trim bench's 20 mismatch samples at each corner, and doc/plots.py then draws the pictures in doc/. It needs matplotlib and Pillow from PyPI (`python3 -m pip install matplotlib pillow`), which `make plots` checks before it simulates. The script stops with an error on a missing run folder, file or figure, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. These lines leave every printed figure as it was (the logs at tt are the same before and after). The pictures in doc/ are from `make plots` at commit 4fa8950, which took 18 min 5 s on 8 cores shared with other runs and printed the same figures as the results table.
 
 | Picture | Content | Runs |
 |---|---|---|
 | doc/vref_temperature.png | VREF against temperature at codes 0, the zero-slope code and 63 | model, every corner |
 | doc/slope_code.png | chord slope from 27 to 105 C against code | model, every corner |
 | doc/tc_samples.png | trimmed TC of every mismatch sample, with the tc_trimmed limit | trim, 20 samples at each corner |
-| doc/startup.png | VREF against time after the 10 us and the 1 ms ramps, codes 0 and 63 | the run of largest err_pct of each bench (tt at -40 C, ss_cold at -40 C) |
+| doc/startup.png | VREF against time after the 10 us and the 1 ms ramps, codes 0 and 63 | the run of largest err_pct of each bench (ss_cold at -40 C for both) |
 | doc/loop.png | loop gain and phase of the buffer, codes 0 and 63 | loop, every corner |
 | doc/supply.png | VREF against supply at the trimmed code | trim, every corner without mismatch |
 | doc/model.png | model against transistors, and their difference in mV | model, every corner |
@@ -97,9 +113,9 @@ model/vref.va holds, for each code, VREF at 27 C, its linear and quadratic tempe
 
 The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, draws the core, runs layout/rules.py on it, then runs `signoff run` on signoff/vref_core.toml (DRC, LVS, extraction and the core bench at the three corners, with the planted layout fault) and on signoff/vref.toml (every row of the specification on the extracted core, the model bench and the two circuit faults), and prints the open items of signoff/pending, which is empty. Only a last line of SIGNOFF PASS is signed off.
 
-`make run` runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the residual curvature at the chosen code and its slope step to the neighbouring codes. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
+`make run` draws the core if it is missing, runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the largest local supply slope, the residual curvature at the chosen code, its slope step to the neighbouring codes, and the centred code with its box TC. Every make target draws the core first when it is missing or older than the cells or the layout script. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make test`. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 186fde5 with an empty HOME exited 0 after 13 min 54 s on 8 cores, with SIGNOFF PASS on both configurations. The vref.toml spec check took 686 s, mostly the 63 trim runs, and its fault check 132 s. The run gave the figures above. Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 1576a31 with an empty HOME exited 0 after 22 min 11 s on 8 cores (the vref.toml spec check 1115 s, its faults 134 s), with SIGNOFF PASS on both configurations. It gave the figures above. Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
 ## Layout of the repository
 
