@@ -8,7 +8,7 @@ PLOT_RUNS = build/plots
 GDS = build/gds/vref_core.gds
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
-.PHONY: test run pytest rules netlists layout layout-png crossings model terms plots clean
+.PHONY: test run pytest rules netlists layout layout-png crossings model terms plots trim-cost clean
 
 # Each configuration's verdict is the last line that signoff prints; only SIGNOFF PASS is signed off.
 test: pytest layout rules
@@ -52,6 +52,11 @@ plots: $(GDS)
 	@echo "Simulating into $(PLOT_RUNS)"
 	OMP_NUM_THREADS=1 signoff sim $(CONFIG) startup_fast startup_slow loop trim model -j 8 --out $(PLOT_RUNS)
 	$(PYTHON) doc/plots.py $(PLOT_RUNS)
+
+# CPU seconds of the trim run, an older revision's deck against this tree's, side by side at the three corners
+OLD ?= 21ed6c8
+trim-cost: $(GDS)
+	$(PYTHON) benches/trim_cost.py $(OLD)
 
 netlists:
 	$(PYTHON) cells/vref_kdac.py

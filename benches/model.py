@@ -28,8 +28,9 @@ def fit_points(vdd):
     return points
 
 
-def index_of(code):
-    return [sweep.gray(index) for index in range(sweep.CODES)].index(code)
+def code_value(code):
+    """Value of the code source that puts the code on the pins."""
+    return sweep.CODE_VALUES[[sweep.gray(index) for index in range(sweep.CODES)].index(code)]
 
 
 # TRANSISTORS
@@ -61,10 +62,10 @@ def compare_control(codes):
              "* The sweeps are short, so they run tighter than the scan.",
              "option reltol=1e-6"]
     for code in codes:
-        lines += [f"alter vcode dc = {index_of(code)}",
+        lines += [f"alter vcode dc = {code_value(code)}",
                   f"dc temp {COMPARE_TEMPS[0]:g} {COMPARE_TEMPS[-1]:g} {step:g}",
                   f"wrdata temp_{code}.txt {saved}"]
-    lines += [f"alter vcode dc = {index_of(codes[1])}",
+    lines += [f"alter vcode dc = {code_value(codes[1])}",
               f"dc vsupply {COMPARE_VDDS[0]:g} {COMPARE_VDDS[-1]:g} 0.1 temp 27 27 1",
               f"wrdata supply.txt {saved}",
               f"dc iload {LOAD_CURRENTS[0]:g} {LOAD_CURRENTS[-1]:g} {LOAD_CURRENTS[1] - LOAD_CURRENTS[0]:g}",

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from vref import sweep
+from vref.spice import SpiceOutputError
 
 
 def level(corners, value):
@@ -9,25 +10,53 @@ def level(corners, value):
     return float(np.interp(value, values, levels))
 
 
+def test_levels_rise_inside_the_supply():
+    for table in (sweep.RISING_LEVELS, sweep.FALLING_LEVELS, sweep.FALLING_LEVELS_HIGH):
+        assert len(table) == sweep.BITS
+        for levels in table:
+            assert all(0 < low < high < 1 for low, high in zip(levels, levels[1:]))
+
+
 def test_codes_land_on_whole_sweep_values():
-    assert sweep.POINTS_PER_CODE & (sweep.POINTS_PER_CODE - 1) == 0
+    values = sweep.CODE_VALUES
+    assert len(values) == sweep.CODES and values[0] == 0
+    assert all(isinstance(value, int) for value in values)
+    assert sweep.SCAN_POINTS == values[-1] + 1
+
     corners = [sweep.pin_corners(bit) for bit in range(sweep.BITS)]
-    for index in range(sweep.CODES):
-        code = sum(int(level(corners[bit], index)) << bit for bit in range(sweep.BITS))
+    for index, value in enumerate(values):
+        code = sum(int(level(corners[bit], value)) << bit for bit in range(sweep.BITS))
         assert code == sweep.gray(index)
-        assert all(level(corners[bit], index) in (0.0, 1.0) for bit in range(sweep.BITS))
+        assert all(level(corners[bit], value) in (0.0, 1.0) for bit in range(sweep.BITS))
 
 
 def test_one_pin_moves_between_codes():
     corners = [sweep.pin_corners(bit) for bit in range(sweep.BITS)]
-    for index in (0, 14, 31, 62):
-        values = index + np.arange(1, sweep.POINTS_PER_CODE) * sweep.STEP
+    for index in range(sweep.CODES - 1):
+        before, after = sweep.CODE_VALUES[index], sweep.CODE_VALUES[index + 1]
+        values = np.arange(before + 1, after)
         moving = [bit for bit in range(sweep.BITS)
                   if any(level(corners[bit], value) not in (0.0, 1.0) for value in values)]
-        assert len(moving) == 1
-        rising = sweep.gray(index + 1) > sweep.gray(index)
-        seen = [level(corners[moving[0]], value) for value in values]
-        assert seen == pytest.approx(list(sweep.EDGE_LEVELS[::1 if rising else -1]))
+        assert moving == [sweep.moving_bit(index)]
+
+        bit = moving[0]
+        expected = sweep.RISING_LEVELS[bit]
+        if not sweep.gray(index + 1) >> bit & 1:
+            others = sweep.gray(index) & ~(1 << bit)
+            high = others >= sweep.HIGH_OTHERS
+            expected = (sweep.FALLING_LEVELS_HIGH if high else sweep.FALLING_LEVELS)[bit][::-1]
+        seen = [level(corners[bit], value) for value in values]
+        assert seen == pytest.approx(list(expected))
+
+
+def test_power_up_holds_its_step_while_the_start_up_fires():
+    text = sweep.supply_pwl(3.3)
+    assert text.startswith("pwl(") and text.endswith(")")
+    values = [float(field.rstrip("u")) for field in text[4:-1].replace("+", " ").split()]
+    times, volts = np.array(values[0::2]), np.array(values[1::2])
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, sweep.POWERUP_CORNER_S * 1e6))
+    assert times[-1] == pytest.approx(sweep.POWERUP_HELD_S * 1e6)
+    assert volts == pytest.approx(3.3 * np.minimum(times / (sweep.POWERUP_RAMP_S * 1e6), 1.0))
 
 
 def table_text(rows):
@@ -35,16 +64,17 @@ def table_text(rows):
 
 
 def scan_rows(vdd, temps, vref=lambda index: 0.6 + 0.01 * index):
+    indices = {value: index for index, value in enumerate(sweep.CODE_VALUES)}
     rows = []
     for _ in temps:
+        index = 0
         for point in range(sweep.SCAN_POINTS):
-            value = point * sweep.STEP
-            index = point // sweep.POINTS_PER_CODE
-            pins = [vdd * (sweep.gray(index) >> bit & 1) for bit in range(sweep.BITS)]
-            if point % sweep.POINTS_PER_CODE:
-                pins = [0.5 * vdd] * sweep.BITS
+            pins = [0.5 * vdd] * sweep.BITS
+            if point in indices:
+                index = indices[point]
+                pins = [vdd * (sweep.gray(index) >> bit & 1) for bit in range(sweep.BITS)]
             columns = [vref(index), 0.004, 108e-9, vdd, -12e-6] + pins
-            rows.append([field for column in columns for field in (value, column)])
+            rows.append([field for column in columns for field in (point, column)])
     return rows
 
 
@@ -63,17 +93,27 @@ def test_read_scan_flags_dead_points(tmp_path):
     assert len(outside) == sweep.SCAN_POINTS
 
 
-@pytest.mark.parametrize("damage", ["short", "supply", "pins"])
+@pytest.mark.parametrize("damage", ["short", "supply", "pins", "last", "garbled"])
 def test_read_scan_rejects(tmp_path, damage):
     rows = scan_rows(3.3, (27.0,))
     if damage == "short":
         rows = rows[:-1]
     elif damage == "supply":
         rows[5][7] = 3.0
-    else:
-        rows[sweep.POINTS_PER_CODE][11] = 1.2
-    (tmp_path / "scan.txt").write_text(table_text(rows))
-    with pytest.raises(sweep.SweepError):
+    elif damage == "pins":
+        rows[sweep.CODE_VALUES[1]][11] = 1.2
+    elif damage == "last":
+        rows[-1][21] = 0.0  # code 32 ends the scan, with d5 high
+    text = table_text(rows)
+    if damage == "garbled":
+        text = text.replace(" 1.08000000e-07", " nan", 1)
+    (tmp_path / "scan.txt").write_text(text)
+    with pytest.raises((sweep.SweepError, SpiceOutputError)):
+        sweep.read_scan(tmp_path, [(3.3, 27.0)])
+
+
+def test_read_scan_needs_its_table(tmp_path):
+    with pytest.raises(SpiceOutputError):
         sweep.read_scan(tmp_path, [(3.3, 27.0)])
 
 
@@ -93,6 +133,14 @@ def test_trim_deck_holds_the_centred_table(tmp_path):
     assert [float(value.strip("()")) for value in values] == pytest.approx(
         [tc2[sweep.gray(index)] * 1e6 for index in range(sweep.CODES)], rel=1e-12)
     assert "wrdata centred.txt" in deck.read_text()
+
+    # both picks read the code rows of both scans
+    lines = deck.read_text().splitlines()
+    assert [line for line in lines if line.startswith("dc vcode")] == [
+        f"dc vcode 0 {sweep.CODE_VALUES[-1]} 1 temp {temp} {temp} 1" for temp in (27, 105)]
+    rows = next(line for line in lines if line.startswith("compose code_rows"))
+    assert [int(value) for value in rows.split(" values ")[1].split()] == sweep.CODE_VALUES
+    assert sum("{$scan1}.vref_scan[code_rows[index]]" in line for line in lines) == 2
 
     with pytest.raises(sweep.SweepError):
         sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3)

@@ -1,6 +1,7 @@
 import re
 import resource
 import subprocess
+from itertools import accumulate
 from pathlib import Path
 
 import numpy as np
@@ -13,26 +14,88 @@ TOP = Path(__file__).resolve().parent.parent / "cells" / "vref_top.spice"
 BITS = 6
 CODES = 2 ** BITS
 
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def levels(first, last, step):
+    """Evenly spaced fractions of the supply from first to last."""
+    return tuple(round(first + step * count, 4) for count in range(round((last - first) / step) + 1))
+
+
 # CODE EDGES
-# Code index n (code n in Gray order) sits at sweep value n, and between two
-# codes the moving pin passes these fractions of the supply. PSP has no voltage
-# limiting, so a DC step that moves a code inverter's output by much more than
-# 0.3 V ends in NaN and ngspice finds that point again from zero. The inverters
-# switch at 0.45 to 0.47 of the supply at every corner, hence the dense run from
-# 0.43 to 0.49. POINTS_PER_CODE must be a power of two, so that the sweep lands
-# on every code exactly.
-EDGE_LEVELS = ((0.16, 0.26, 0.34, 0.39, 0.415)
-               + tuple(round(0.43 + 0.003 * step, 3) for step in range(21))
-               + (0.50, 0.52, 0.56, 0.63, 0.76))
-POINTS_PER_CODE = len(EDGE_LEVELS) + 1
-STEP = 1.0 / POINTS_PER_CODE
-SCAN_POINTS = (CODES - 1) * POINTS_PER_CODE + 1
+# Between two codes the moving pin passes these fractions of the supply, listed
+# from low to high. PSP has no voltage limiting, so a DC step that moves a code
+# inverter's output by much more than 0.3 V ends in NaN and ngspice finds that
+# point again from zero. The inverters switch at 0.45 to 0.47 of the supply at
+# every corner, hence the dense run from 0.43 to 0.49.
+# A step fails most easily where a bit's current leaves the DAC output at a low
+# code or has just joined it at a high code, and the more so the larger the bit.
+# So each bit has its own levels for each direction, and a rising edge keeps
+# fine steps above its switching point. The levels were chosen by crossing each
+# edge of the scan on its own, from the operating point of the code before it,
+# at the three corners, 27 and 105 C, also with all levels moved 0.005 of the
+# supply either way as a stand-in for mismatch, until no edge needed an
+# operating point found from zero (ngspice with KLU, on the extracted core with
+# M2's cascode).
+BELOW = (0.25, 0.39)
+FALLING_ABOVE = (0.50, 0.56, 0.75)
+RISING_ABOVE = (0.50, 0.52, 0.56, 0.63, 0.76)
+FULL_BELOW = (0.16, 0.26, 0.34, 0.39, 0.415)
+FULL = FULL_BELOW + levels(0.43, 0.49, 0.003) + RISING_ABOVE
+RISING_LEVELS = (
+    BELOW + levels(0.43, 0.494, 0.008) + RISING_ABOVE,
+    BELOW + levels(0.43, 0.494, 0.008) + RISING_ABOVE,
+    BELOW + levels(0.43, 0.49, 0.006) + RISING_ABOVE,
+    FULL_BELOW + levels(0.43, 0.49, 0.002) + RISING_ABOVE,
+    FULL_BELOW + levels(0.43, 0.49, 0.002) + RISING_ABOVE,
+    FULL_BELOW + levels(0.43, 0.49, 0.0015) + RISING_ABOVE,
+)
+FALLING_LEVELS = (
+    BELOW + levels(0.43, 0.494, 0.008) + FALLING_ABOVE,
+    BELOW + levels(0.43, 0.49, 0.005) + FALLING_ABOVE,
+    BELOW + levels(0.43, 0.49, 0.003) + FALLING_ABOVE,
+    FULL,
+    FULL,
+    FULL,  # bit 5 falls nowhere in the scan
+)
+# where the other bits hold 16 units or more, a bit falls in coarser steps
+HIGH_OTHERS = 16
+FALLING_LEVELS_HIGH = ((BELOW + levels(0.43, 0.49, 0.012) + FALLING_ABOVE,) * 2
+                       + (BELOW + levels(0.43, 0.49, 0.006) + FALLING_ABOVE,) * 2
+                       + (BELOW + levels(0.43, 0.49, 0.004) + FALLING_ABOVE,) + FALLING_LEVELS[5:])
+
+
+def moving_bit(index):
+    """Pin that changes from code index to the next."""
+    return (gray(index) ^ gray(index + 1)).bit_length() - 1
+
+
+def edge_levels(index):
+    """Levels from code index to the next, in the order the pin passes them."""
+    bit = moving_bit(index)
+    if gray(index + 1) >> bit & 1:
+        return RISING_LEVELS[bit]
+    others = gray(index) & ~(1 << bit)
+    return (FALLING_LEVELS_HIGH if others >= HIGH_OTHERS else FALLING_LEVELS)[bit][::-1]
+
+
+# SCAN PLAN
+# Code index n (code n in Gray order) sits at sweep value CODE_VALUES[n], and
+# the sweep moves in whole steps, so that it lands on every code exactly.
+CODE_VALUES = [0] + list(accumulate(len(edge_levels(index)) + 1 for index in range(CODES - 1)))
+SCAN_POINTS = CODE_VALUES[-1] + 1
 
 # TRIM SEARCH
 SCAN_TEMPS = (27.0, 105.0)
 SWEEP_TEMPS = np.arange(-40.0, 105.0 + 1, 5.0)
 SWEEP_VDDS = np.round(np.arange(2.7, 3.6 + 0.05, 0.1), 2)
 POWERUP_S = 400e-6
+POWERUP_RAMP_S = 10e-6  # supply rise time
+POWERUP_HELD_S = 40e-6  # the step stays at POWERUP_CORNER_S or less up to here
+POWERUP_CORNER_S = 2e-6  # 4 us stops the ramp at ss_cold with timestep too small
+POWERUP_MAX_STEP_S = 10e-6  # and may grow to this after it
 POWERUP_AGREEMENT_V = 1e-3
 PIN_TOLERANCE_V = 1e-3
 
@@ -48,38 +111,45 @@ class SweepError(RuntimeError):
     """A deck, a run or a table that cannot give a trustworthy figure."""
 
 
-def gray(index):
-    return index ^ (index >> 1)
-
-
 # DECK
 
 def pin_corners(bit):
     """(sweep value, level) corners of one code pin along the scan."""
-    corners = [(0.0, gray(0) >> bit & 1)]
-
-    def add(value, level):
-        if value > corners[-1][0]:
-            corners.append((value, level))
-
+    corners = [(0, gray(0) >> bit & 1)]
     for index in range(CODES - 1):
-        before, after = gray(index) >> bit & 1, gray(index + 1) >> bit & 1
-        if before == after:
+        if moving_bit(index) != bit:
             continue
-        add(index, before)
-        levels = EDGE_LEVELS if after else EDGE_LEVELS[::-1]
-        for step, level in enumerate(levels, 1):
-            add(index + step * STEP, level)
-        add(index + 1, after)
-    add(CODES - 1, gray(CODES - 1) >> bit & 1)
+        value = CODE_VALUES[index]
+        if value > corners[-1][0]:
+            corners.append((value, gray(index) >> bit & 1))
+        corners += [(value + step, level) for step, level in enumerate(edge_levels(index), 1)]
+        corners.append((CODE_VALUES[index + 1], gray(index + 1) >> bit & 1))
+    if corners[-1][0] < CODE_VALUES[-1]:
+        corners.append((CODE_VALUES[-1], gray(CODES - 1) >> bit & 1))
     return corners
 
 
 def pin_source(bit):
-    pairs = [f"{value:.10g}, {level:g}" for value, level in pin_corners(bit)]
+    pairs = [f"{value}, {level:g}" for value, level in pin_corners(bit)]
     rows = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
     body = ",\n+ ".join(rows)
     return f"Bd{bit} pin{bit} 0 v = v(supply) * pwl(v(code),\n+ {body})\nRd{bit} pin{bit} D{bit} 1k"
+
+
+def supply_pwl(vdd):
+    """The power-up ramp, with a corner every POWERUP_CORNER_S up to POWERUP_HELD_S.
+
+    ngspice lands a time step on every corner of a source, so the corners hold
+    the step short while the start-up fires and the core settles, and leave it
+    free to grow after that.
+    """
+    count = round(POWERUP_HELD_S / POWERUP_CORNER_S)
+    pairs = []
+    for step in range(count + 1):
+        time = step * POWERUP_CORNER_S
+        pairs.append(f"{time * 1e6:.6g}u {vdd * min(time / POWERUP_RAMP_S, 1.0):.6g}")
+    rows = [" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
 
 
 def bench_netlist(header, netlist, vdd, extra=""):
@@ -92,7 +162,7 @@ def bench_netlist(header, netlist, vdd, extra=""):
 {top}
 
 * SUPPLY AND CODE PINS
-Vsupply supply 0 dc {vdd:g} pwl(0 0 10u {vdd:g})
+Vsupply supply 0 dc {vdd:g} {supply_pwl(vdd)}
 Rsupply supply VDD 10
 Vcode code 0 dc 0
 {pins}
@@ -120,7 +190,7 @@ def scan_control(points):
         if vdd != supply:
             lines.append(f"alter vsupply dc = {vdd:g}")
             supply = vdd
-        lines += [f"dc vcode 0 {CODES - 1} {STEP:.10g} temp {temp:g} {temp:g} 1",
+        lines += [f"dc vcode 0 {CODE_VALUES[-1]} 1 temp {temp:g} {temp:g} 1",
                   f"wrdata scan.txt {saved}",
                   "let vref_scan = v(vref)",
                   f"set scan{run} = $curplot"]
@@ -135,34 +205,38 @@ def trim_control(vdd):
     return [
         "* PICK",
         f"compose gray_codes values {gray_codes}",
+        f"compose code_rows values {' '.join(str(value) for value in CODE_VALUES)}",
         "let index = 0",
         "let best_slope = 1e9",
         f"let best_code = {CODES}",
-        "let best_index = 0",
+        "let best_row = 0",
         f"while index < {CODES}",
-        f"  let cold = {{$scan0}}.vref_scan[{POINTS_PER_CODE} * index]",
-        f"  let hot = {{$scan1}}.vref_scan[{POINTS_PER_CODE} * index]",
+        "  let cold = {$scan0}.vref_scan[code_rows[index]]",
+        "  let hot = {$scan1}.vref_scan[code_rows[index]]",
         "  let slope = abs(hot - cold)",
         "  let code = gray_codes[index]",
         "  if (slope < best_slope) | ((slope = best_slope) & (code < best_code))",
         "    let best_slope = slope",
         "    let best_code = code",
-        "    let best_index = index",
+        "    let best_row = code_rows[index]",
         "  end",
         "  let index = index + 1",
         "end",
         'echo "picked_code = $&best_code"',
-        "alter vcode dc = $&best_index",
+        "alter vcode dc = $&best_row",
         "",
         "* POWER-UP AT THE PICKED CODE",
         "* A supply of 0 V at the initial operating point starts the transient dead.",
         "* The generator snaps on within a microsecond once the injector fires. As in",
-        "* the start-up benches, tight charge and current tolerances and a 0.5 us step",
-        "* limit carry the solver through it, where it otherwise stops with timestep",
-        "* too small.",
+        "* the start-up benches, tight charge and current tolerances carry the solver",
+        "* through it, where it otherwise stops with timestep too small or, at ff_hot,",
+        "* takes twelve times the iterations. The supply's corners hold the step at",
+        f"* {POWERUP_CORNER_S * 1e6:g} us or less up to {POWERUP_HELD_S * 1e6:g} us; after that it may grow to "
+        f"{POWERUP_MAX_STEP_S * 1e6:g} us.",
+        "* It runs on the default solver, since KLU takes up to twice the steps here.",
         "alter vsupply dc = 0",
-        "option chgtol=1e-16 abstol=1e-13",
-        f"tran 1u {POWERUP_S:g} 0 0.5u",
+        "option sparse chgtol=1e-16 abstol=1e-13",
+        f"tran {POWERUP_MAX_STEP_S:g} {POWERUP_S:g} 0 {POWERUP_MAX_STEP_S:g}",
         f"meas tran powerup_iu find i(v.x1.vsense_iu) at={POWERUP_S:g}",
         f"meas tran powerup_st find v(x1.st) at={POWERUP_S:g}",
         f"meas tran powerup_vref find v(vref) at={POWERUP_S:g}",
@@ -170,7 +244,7 @@ def trim_control(vdd):
         "* TEMPERATURE AND SUPPLY AT THE PICKED CODE",
         "* A DC sweep ends each point at the first step below reltol, which trails the",
         "* last point by up to 20 uV at 1e-4. These sweeps are short, so they run tighter.",
-        "option reltol=1e-6",
+        "option klu reltol=1e-6",
         f"alter vsupply dc = {vdd:g}",
         f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
         f"wrdata temp.txt {saved}",
@@ -198,21 +272,21 @@ def centred_control(vdd, tc2):
         "let index = 0",
         "let best_distance = 1e9",
         f"let centred_code = {CODES}",
-        "let centred_index = 0",
+        "let centred_row = 0",
         f"while index < {CODES}",
-        f"  let cold = {{$scan0}}.vref_scan[{POINTS_PER_CODE} * index]",
-        f"  let hot = {{$scan1}}.vref_scan[{POINTS_PER_CODE} * index]",
+        "  let cold = {$scan0}.vref_scan[code_rows[index]]",
+        "  let hot = {$scan1}.vref_scan[code_rows[index]]",
         f"  let distance = abs(hot - cold - {span:g} * {CENTRED_CHORD_C:g}e-6 * tc2_uv[index])",
         "  let code = gray_codes[index]",
         "  if (distance < best_distance) | ((distance = best_distance) & (code < centred_code))",
         "    let best_distance = distance",
         "    let centred_code = code",
-        "    let centred_index = index",
+        "    let centred_row = code_rows[index]",
         "  end",
         "  let index = index + 1",
         "end",
         'echo "code_centred = $&centred_code"',
-        "alter vcode dc = $&centred_index",
+        "alter vcode dc = $&centred_row",
         "",
         "* TEMPERATURE AT THE CENTRED CODE",
         f"alter vsupply dc = {vdd:g}",
@@ -235,7 +309,9 @@ def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None):
     for name in ("scan.txt", "temp.txt", "vsupply.txt", "centred.txt"):
         (Path(path).parent / name).unlink(missing_ok=True)
 
-    control = ["set appendwrite", f"save {' '.join(SAVED)}", "", "* CODE SCAN"]
+    # KLU factors these matrices about a sixth faster than the default solver.
+    # None of these decks runs .noise, which KLU breaks.
+    control = ["option klu", "set appendwrite", f"save {' '.join(SAVED)}", "", "* CODE SCAN"]
     control += scan_control(points)
     if trim:
         control += [""] + trim_control(vdd) + [""] + centred_control(vdd, tc2)
@@ -305,15 +381,13 @@ def read_scan(folder, points):
     runs = len(points)
     if table["sweep"].size != runs * SCAN_POINTS:
         raise SweepError(f"scan has {table['sweep'].size} points, expected {runs * SCAN_POINTS}")
-    planned = np.tile(np.arange(SCAN_POINTS) * STEP, runs)
-    if np.any(np.abs(table["sweep"] - planned) > 1e-9):
+    if np.any(np.abs(table["sweep"] - np.tile(np.arange(SCAN_POINTS), runs)) > 1e-9):
         raise SweepError("scan points are not the planned ones")
     supplies = np.repeat([float(vdd) for vdd, _ in points], SCAN_POINTS)
     if np.any(np.abs(table["supply"] - supplies) > 1e-6):
         raise SweepError("the scan did not run at the planned supplies")
 
-    rows = (np.arange(runs)[:, None] * SCAN_POINTS
-            + np.arange(CODES)[None, :] * POINTS_PER_CODE).ravel()
+    rows = (np.arange(runs)[:, None] * SCAN_POINTS + np.array(CODE_VALUES)[None, :]).ravel()
     codes = [gray(index) for index in range(CODES)]
     at_codes = {name: column[rows] for name, column in table.items()}
     if np.any(decode(at_codes) != np.tile(codes, runs)):
