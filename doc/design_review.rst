@@ -53,8 +53,8 @@ Plan review
    * - R8
      - 63 trim runs with a transient per point exceed the CI time.
      - medium
-     - One ngspice process per corner and sample. The code scans at 27 and 105 C and the temperature and supply sweeps at the picked code are DC analyses that carry their solution from point to point, and name no net inside vref_top but st and the I_u sense. A trim run costs 47 to 74 CPU seconds of ngspice on the extracted core, above the plan's 30 s, because the extraction has one device for each unit finger (414 against about 150 in the schematic).
-     - CI run time in the README.
+     - One ngspice process per corner and sample. The code scans at 27 and 105 C and the temperature and supply sweeps at the picked code are DC analyses that carry their solution from point to point, and name no net inside vref_top but st and the I_u sense. The scan's code edges have levels of their own bit and direction, the DC analyses run on KLU, and the power-up's step may grow after 40 us. A trim run costs 32.9 to 41.4 CPU seconds of ngspice on the extracted core over the 63 runs (0.60 to 0.63 of the deck before, side by side at the three corners), still above the plan's 30 s, because the extraction has one device for each unit finger and each DC analysis finds its first point from zero in about 1160 Newton iterations.
+     - ``make trim-cost`` and the 63 trim runs, README section "Cost of a trim run"; CI run time in the README.
    * - R9
      - The line regulation budget was ten times too strict and invited cascodes.
      - low

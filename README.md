@@ -95,6 +95,20 @@ Both modes pick a code from the same two scans at 27 and 105 C, in the trim benc
 
 A part whose VREF is b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the middle of -40 to 105 C, when its chord from 27 to 105 C is 67 c. The box then holds 5256 |c| instead of the 11236 |c| that a zero chord leaves. Every locked row uses the least-slope code. The trim bench also picks the centred code and prints code_centred and tc_centred_ppm, the box TC of its own temperature sweep at that code, held by the project's rows tc_centred (60 ppm/C) and tc_centred_stretch (40 ppm/C). The centred mode reads the typical curvature of each code, since the test floor does not know the part's corner, so it centres slow and fast parts less well than typical ones.
 
+## Cost of a trim run
+
+The trim bench's deck (vref/sweep.py) scans every code at 27 and 105 C, picks the code, powers the part up at it and sweeps temperature and supply there. Three changes cut its cost. Each edge between two codes of the scan has levels of its own bit and direction, fine only where a large bit's current joins or leaves the DAC output, so that a scan at one temperature is 1111 DC points instead of 2017. The DC analyses run on KLU and the power-up on the default solver. The power-up's supply has a corner every 2 us up to 40 us, which holds the step short while the start-up fires, and its step may then grow to 10 us where it was held at 0.5 us to the end. Every code is still reached from the one before it by continuation from the live state, and ngspice finds only the first point of each analysis from zero.
+
+`make trim-cost` (`python3 benches/trim_cost.py 21ed6c8`) extracts the core at each plain corner through `signoff sim`, then runs the trim bench of commit 21ed6c8 and that of this tree side by side on the same header and netlist on one machine, six ngspice processes at once on 8 cores. Its run on the tree of commit 095ca39 gave:
+
+| Corner | Old deck, CPU s | New deck, CPU s | New / old | Codes, least slope and centred | Largest scan difference |
+|---|---|---|---|---|---|
+| tt | 56.6 | 35.0 | 0.618 | 19 and 17, both decks | 0.01 uV |
+| ss_cold | 59.0 | 37.1 | 0.629 | 19 and 17, both decks | 0.02 uV |
+| ff_hot | 54.6 | 32.8 | 0.601 | 19 and 18, both decks | 0.06 uV |
+
+The box TC at the picked code moved by at most 0.0002 ppm/C, the line regulation by at most 0.00003 mV/V, the largest local supply slope by at most 0.0005 mV/V and the centred TC by at most 0.0003 ppm/C. Over the 63 trim runs of `signoff sim signoff/vref.toml trim -j 6` on the same tree, a run took 32.9 to 41.4 CPU seconds (median 35.1 s) and every printed figure's range was that of the CI run in the results table. The aim of the first design review's finding R8, 30 CPU seconds, is not reached. Of the 19387 Newton iterations of the tt run (counted by ngspice after each analysis in a rerun of its deck), the two scans take 12169, the power-up 2697 and the three sweeps at the picked codes 4521, and the five operating points found from zero take about 1160 each. A scan at both temperatures in one nested analysis round the closed Gray cycle, which would spare one of them, was tried: ngspice starts each outer step of a nested sweep from its junction guesses, and each of the 63 trim runs of that version still found five or six operating points from zero, as the separate scans do, so the closing edge's 100 points only added cost.
+
 ## Plots
 
 `make plots` runs the start-up, loop, trim and model benches at the three corners into build/plots, with the trim bench's 20 mismatch samples at each corner, and doc/plots.py then draws the pictures in doc/. It needs matplotlib and Pillow from PyPI (`python3 -m pip install matplotlib pillow`), which `make plots` checks before it simulates. The script stops with an error on a missing run folder, file or figure, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. These lines leave every printed figure as it was (the logs at tt are the same before and after). The pictures in doc/ are from `make plots` at commit 4fa8950, which took 18 min 5 s on 8 cores shared with other runs and printed the same figures as the results table.
@@ -122,7 +136,7 @@ The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI
 | Folder | Contents |
 |---|---|
 | cells/ | the leaf cells and vref_top, SPICE |
-| benches/ | ngspice decks, the trim and model command benches and the crossings configuration |
+| benches/ | ngspice decks, the trim and model command benches, the side-by-side cost script of the trim run and the crossings configuration |
 | vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit, line regulation, the model's fit, the production trim tool, the datasheet's table writer and the typical terms table |
 | model/ | the Verilog-A model and its generated parameter files |
 | layout/ | the KLayout script that draws vref_core, the one that renders doc/vref_core.png, and the rules script |
