@@ -94,7 +94,7 @@ SWEEP_VDDS = np.round(np.arange(2.7, 3.6 + 0.05, 0.1), 2)
 POWERUP_S = 400e-6
 POWERUP_RAMP_S = 10e-6  # supply rise time
 POWERUP_HELD_S = 40e-6  # the step stays at POWERUP_CORNER_S or less up to here
-POWERUP_CORNER_S = 2e-6  # 4 us stops the ramp at ss_cold with timestep too small
+POWERUP_CORNER_S = 2e-6  # 4 us stopped the ramp at ss_cold with timestep too small
 POWERUP_MAX_STEP_S = 10e-6  # and may grow to this after it
 POWERUP_AGREEMENT_V = 1e-3
 PIN_TOLERANCE_V = 1e-3
@@ -229,11 +229,11 @@ def trim_control(vdd):
         "* A supply of 0 V at the initial operating point starts the transient dead.",
         "* The generator snaps on within a microsecond once the injector fires. As in",
         "* the start-up benches, tight charge and current tolerances carry the solver",
-        "* through it, where it otherwise stops with timestep too small or, at ff_hot,",
-        "* takes twelve times the iterations. The supply's corners hold the step at",
+        "* through it: at the default ones, 15 of the 60 mismatch samples stopped with",
+        "* timestep too small. The supply's corners hold the step at",
         f"* {POWERUP_CORNER_S * 1e6:g} us or less up to {POWERUP_HELD_S * 1e6:g} us; after that it may grow to "
         f"{POWERUP_MAX_STEP_S * 1e6:g} us.",
-        "* It runs on the default solver, since KLU takes up to twice the steps here.",
+        "* It runs on the default solver, since KLU took 1.8 times the iterations at ff_hot.",
         "alter vsupply dc = 0",
         "option sparse chgtol=1e-16 abstol=1e-13",
         f"tran {POWERUP_MAX_STEP_S:g} {POWERUP_S:g} 0 {POWERUP_MAX_STEP_S:g}",
