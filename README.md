@@ -97,7 +97,7 @@ A part whose VREF is b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the mid
 
 ## Cost of a trim run
 
-The trim bench's deck (vref/sweep.py) scans every code at 27 and 105 C, picks the code, powers the part up at it and sweeps temperature and supply there. Three changes cut its cost. Each edge between two codes of the scan has levels of its own bit and direction, fine only where a large bit's current joins or leaves the DAC output, so that a scan at one temperature is 1111 DC points instead of 2017. The DC analyses run on KLU and the power-up on the default solver. The power-up's supply has a corner every 2 us up to 40 us, which holds the step short while the start-up fires, and its step may then grow to 10 us where it was held at 0.5 us to the end. Every code is still reached from the one before it by continuation from the live state, and ngspice finds only the first point of each analysis from zero.
+The trim bench's deck (vref/sweep.py) scans every code at 27 and 105 C, picks the code, powers the part up at it and sweeps temperature and supply there. Three changes cut its cost. Each edge between two codes of the scan has levels of its own bit and direction, fine only where a large bit's current joins or leaves the DAC output, so that a scan at one temperature is 1111 DC points instead of 2017. The DC analyses run on KLU and the power-up on the default solver. The power-up's supply has a corner every 2 us up to 40 us, which holds the step short while the start-up fires, and its step may then grow to 10 us where it was held at 0.5 us to the end. Every code is still reached from the one before it by continuation from the live state. In 62 of the 63 trim runs named below ngspice found only the first point of each analysis from zero, and one more point in the other.
 
 `make trim-cost` (`python3 benches/trim_cost.py 21ed6c8`) extracts the core at each plain corner through `signoff sim`, then runs the trim bench of commit 21ed6c8 and that of this tree side by side on the same header and netlist on one machine, six ngspice processes at once on 8 cores. Its run on the tree of commit 095ca39 gave:
 
@@ -107,7 +107,7 @@ The trim bench's deck (vref/sweep.py) scans every code at 27 and 105 C, picks th
 | ss_cold | 59.0 | 37.1 | 0.629 | 19 and 17, both decks | 0.02 uV |
 | ff_hot | 54.6 | 32.8 | 0.601 | 19 and 18, both decks | 0.06 uV |
 
-The box TC at the picked code moved by at most 0.0002 ppm/C, the line regulation by at most 0.00003 mV/V, the largest local supply slope by at most 0.0005 mV/V and the centred TC by at most 0.0003 ppm/C. Over the 63 trim runs of `signoff sim signoff/vref.toml trim -j 6` on the same tree, a run took 32.9 to 41.4 CPU seconds (median 35.1 s) and every printed figure's range was that of the CI run in the results table. In that CI run (commit 042ac10) they took 32.6 to 44.2 s (median 35.1 s), where the CI run of commit 22b8b91 had taken 67 to 94 s (median 77.7 s) with the old deck. The model bench's scans of every code, five points at tt, took 53.1 CPU seconds at tt in the same CI run. The aim of the first design review's finding R8, 30 CPU seconds, is not reached. Of the 19387 Newton iterations of the tt run (counted by ngspice after each analysis in a rerun of its deck), the two scans take 12169, the power-up 2697 and the three sweeps at the picked codes 4521, and the five operating points found from zero take about 1160 each. A scan at both temperatures in one nested analysis round the closed Gray cycle, which would spare one of them, was tried: ngspice starts each outer step of a nested sweep from its junction guesses, and each of the 63 trim runs of that version still found five or six operating points from zero, as the separate scans do, so the closing edge's 100 points only added cost.
+The box TC at the picked code moved by at most 0.0002 ppm/C, the line regulation by at most 0.00003 mV/V, the largest local supply slope by at most 0.0005 mV/V and the centred TC by at most 0.0003 ppm/C. Over the 63 trim runs of `signoff sim signoff/vref.toml trim -j 6` on the same tree, a run took 32.9 to 41.4 CPU seconds (median 35.1 s) and every printed figure's range was that of the CI run in the results table. In that CI run (commit 042ac10) they took 32.6 to 44.2 s (median 35.1 s), where the CI run of commit 22b8b91 had taken 67 to 94 s (median 77.7 s) with the old deck. The model bench's scans of every code, five points at tt, took 53.1 CPU seconds at tt in the same CI run; at ss_cold they found six points from zero besides the first of each scan, which the edge runs at 27 and 105 C that chose the levels did not foresee, and took 57.0 s. The aim of the first design review's finding R8, 30 CPU seconds, is not reached. Of the 19387 Newton iterations of the tt run (counted by ngspice after each analysis in a rerun of its deck), the two scans take 12169, the power-up 2697 and the three sweeps at the picked codes 4521, and the five operating points found from zero take about 1160 each. A scan at both temperatures in one nested analysis round the closed Gray cycle, which would spare one of them, was tried: ngspice starts each outer step of a nested sweep from its junction guesses, and each of the 63 trim runs of that version still found five or six operating points from zero, as the separate scans do, so the closing edge's 100 points only added cost.
 
 ## Plots
 
@@ -129,7 +129,7 @@ The project needs `signoff`, the sign-off command of this machine. `make test` r
 
 `make run` draws the core if it is missing, runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the largest local supply slope, the residual curvature at the chosen code, its slope step to the neighbouring codes, and the centred code with its box TC. Every make target draws the core first when it is missing or older than the cells or the layout script. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 042ac10 with an empty HOME exited 0 after 625 s (10 min 25 s) on 8 cores (the vref.toml spec check 471 s, its faults 97 s), with SIGNOFF PASS on both configurations and 235 Python tests passed. It gave the figures above. The run of commit 1576a31, with the old code scan, took 22 min 11 s (spec check 1115 s, faults 134 s). Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 042ac10 with an empty HOME exited 0 after 625 s (10 min 25 s) on 8 cores (the vref.toml spec check 471 s, its faults 97 s), with SIGNOFF PASS on both configurations and 235 Python tests passed. It gave the figures above. The run of commit e735d3a, whose trim deck differs from it in comments only, exited 0 after 633 s (spec check 484 s, faults 88 s) with the same figures. The run of commit 1576a31, with the old code scan, took 22 min 11 s (spec check 1115 s, faults 134 s). Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
 ## Layout of the repository
 
