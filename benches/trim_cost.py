@@ -45,18 +45,17 @@ def extract(out, corner):
     return folder
 
 
-def run_bench(tree, source, folder):
-    """Run a tree's trim bench on the header and netlist of a signoff run."""
+def run_bench(tree, source, corner, folder):
+    """Run a tree's trim bench on the header and netlist of a signoff run.
+
+    ngspice reads the run's .spiceinit from the bench's folder, where it runs.
+    """
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    corner = source.name.removeprefix("signoff_")
     run = source / "spec" / "trim" / corner
-    home = folder / "home"
-    home.mkdir()
-    shutil.copy(source / "spice" / ".spiceinit", home / ".spiceinit")
     shutil.copy(source / "spice" / ".spiceinit", folder / ".spiceinit")
     vdd = re.search(r"^\.param vdd=([0-9.]+)", (run / "header.spice").read_text(), re.M).group(1)
-    environment = dict(os.environ, HOME=str(home), SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd,
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd,
                        SIGNOFF_CORNER=corner, SIGNOFF_HEADER=str(run / "header.spice"),
                        SIGNOFF_NETLIST=str(run / "cells.spice"))
     finished = subprocess.run([sys.executable, str(tree / "benches" / "trim.py")], cwd=tree, env=environment,
@@ -87,17 +86,16 @@ def main():
     new_sweep = load_package(ROOT, "vref_new")
 
     # one corner at a time through signoff, then all six benches at once
-    sources = [extract(out, corner) for corner in CORNERS]
-    jobs = [(tree, source, out / f"{label}_{source.name.removeprefix('signoff_')}")
-            for source in sources for label, tree in (("old", old_tree), ("new", ROOT))]
+    sources = {corner: extract(out, corner) for corner in CORNERS}
+    jobs = [(tree, source, corner, out / f"{label}_{corner}")
+            for corner, source in sources.items() for label, tree in (("old", old_tree), ("new", ROOT))]
     with ThreadPoolExecutor(len(jobs)) as pool:
         results = list(pool.map(lambda job: run_bench(*job), jobs))
 
     print(f"old deck: {arguments.old}; new deck: this tree; three corners side by side")
     print(f"{'corner':8} {'deck':4} {'CPU s':>6} " + " ".join(f"{name:>12}" for name in FIGURES))
     worst_ratio = 0.0
-    for number, source in enumerate(sources):
-        corner = source.name.removeprefix("signoff_")
+    for number, corner in enumerate(sources):
         (old, vdd), (new, _) = results[2 * number], results[2 * number + 1]
         for label, figures in (("old", old), ("new", new)):
             print(f"{corner:8} {label:4} {figures['cpu_s']:6.1f} "
