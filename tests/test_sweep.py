@@ -108,7 +108,8 @@ def test_read_scan_rejects(tmp_path, damage):
     if damage == "garbled":
         text = text.replace(" 1.08000000e-07", " nan", 1)
     (tmp_path / "scan.txt").write_text(text)
-    with pytest.raises((sweep.SweepError, SpiceOutputError)):
+    # a garbled table fails in its parser, every other damage in the scan's own checks
+    with pytest.raises(SpiceOutputError if damage == "garbled" else sweep.SweepError):
         sweep.read_scan(tmp_path, [(3.3, 27.0)])
 
 
