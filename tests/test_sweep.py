@@ -1,8 +1,12 @@
 import numpy as np
 import pytest
 
-from vref import sweep
+from pathlib import Path
+
+from vref import curvature, sweep
 from vref.spice import SpiceOutputError
+
+FIXTURE = Path(__file__).parent / "cases" / "estimate_fixture.csv"
 
 
 def level(corners, value):
@@ -125,7 +129,8 @@ def test_trim_deck_holds_the_centred_table(tmp_path):
     netlist.write_text(".subckt vref_top VDD VSS D0 D1 D2 D3 D4 D5 VREF\n.ends\n")
     tc2 = -(0.8 + 0.01 * np.arange(sweep.CODES)) * 1e-6
     deck = tmp_path / "trim.sp"
-    sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, tc2=tc2)
+    coefficients = curvature.read_coefficients(FIXTURE)
+    sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, tc2=tc2, coefficients=coefficients)
 
     # every value bracketed, in the scan's Gray order, in uV/C^2
     line = next(line for line in deck.read_text().splitlines() if line.startswith("compose tc2_uv"))
@@ -143,10 +148,19 @@ def test_trim_deck_holds_the_centred_table(tmp_path):
     assert [int(value) for value in rows.split(" values ")[1].split()] == sweep.CODE_VALUES
     assert sum("{$scan1}.vref_scan[code_rows[index]]" in line for line in lines) == 2
 
+    # the estimate's constant and each weight, each feature's range and the estimate's
+    assert "let estimate = (1) + (2) * chord_ratio + (-0.5) * zero_code + (9) * mid_share" in lines
+    assert "if (zero_code >= 0) & ((chord_ratio >= (-3)) & (chord_ratio <= (-1))) & ((zero_code >= (10)) & " \
+           "(zero_code <= (30))) & ((mid_share >= (0)) & (mid_share <= (0.5)))" in lines
+    assert "  if (estimate >= (-30)) & (estimate <= (0))" in lines
+
     with pytest.raises(sweep.SweepError):
         sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3)
     with pytest.raises(sweep.SweepError):
-        sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, tc2=np.append(tc2[1:], np.nan))
+        sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, tc2=tc2)
+    with pytest.raises(sweep.SweepError):
+        sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, tc2=np.append(tc2[1:], np.nan),
+                         coefficients=coefficients)
 
     sweep.write_deck(deck, tmp_path / "header.spice", netlist, 3.3, points=[(3.3, 27.0)], trim=False)
     assert "centred" not in deck.read_text() and "tc2_uv" not in deck.read_text()

@@ -70,12 +70,22 @@ def run(capsys, parts, terms=TERMS, mode=None):
 
 
 def read_report(out):
+    """Rows by part as (code, slope, tc), and the last line.
+
+    The synthetic parts lie far outside the ranges of the estimate's fit, so each
+    is flagged and predicted with the typical term, as the tool did before it had
+    the part's own estimate.
+    """
     header, *rows, last = out.splitlines()
-    assert header.split() == ["part", "code", "slope_mv_per_c", "tc_ppm"]
+    assert header.split() == ["part", "code", "slope_mv_per_c", "term_uv_per_c2", "term", "tc_ppm"]
+    flagged = [row for row in rows if row.startswith("flagged ")]
     results = {}
-    for row in rows:
-        part, code, slope, tc = row.split()
+    for row in rows[:len(rows) - len(flagged)]:
+        part, code, slope, term, source, tc = row.split()
+        assert source == "typical"
+        assert float(term) == pytest.approx(table_curvature(int(code)) * 1e6, abs=5e-4)
         results[part] = (int(code), float(slope), float(tc))
+    assert [row.split(":")[0] for row in flagged] == [f"flagged {part}" for part in results]
     return results, last
 
 
@@ -104,7 +114,7 @@ def test_good_file(capsys):
     # Slopes of a few uV/C are printed to 0.01 uV/C, fine enough to show a wrong sign or factor.
     assert [results[part][1] for part in results] == pytest.approx([0.00675, -0.00311, -0.00270], abs=1e-5)
     assert [results[part][2] for part in results] == pytest.approx([70.18, 92.13, 95.81], abs=0.01)
-    assert last == "worst part P3, 95.81 ppm/C"
+    assert last == "worst part P3, 95.81 ppm/C, least-slope trim"
 
 
 def test_typical_part_keeps_its_own_tc(capsys):
@@ -127,7 +137,7 @@ def test_reversed_file_gives_the_same_worst(capsys):
     results, last = read_report(out)
     assert list(results) == ["P3", "P2", "P1"]
     assert results == read_report(forward)[0]
-    assert last == "worst part P3, 95.81 ppm/C"
+    assert last == "worst part P3, 95.81 ppm/C, least-slope trim"
 
 
 def test_command_line(capsys):
@@ -144,17 +154,28 @@ def test_default_terms_table(capsys, monkeypatch):
 
     monkeypatch.setattr(trim, "DEFAULT_TERMS", TERMS)
     assert trim.main([str(GOOD)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "worst part P3, 95.81 ppm/C"
+    assert capsys.readouterr().out.splitlines()[-1] == "worst part P3, 95.81 ppm/C, least-slope trim"
 
 
-# CENTRED MODE
+# CENTRED MODE ON THE TYPICAL TABLE
+# The part's own estimate is tested in test_curvature.py on recorded scans.
 
 def test_least_slope_is_the_default(capsys):
     assert run(capsys, GOOD, mode="least-slope") == run(capsys, GOOD)
 
 
-def test_centred_good_file(capsys):
+def test_flagged_parts_keep_their_least_slope_code_when_centred(capsys):
+    # the synthetic parts are flagged, so the centred mode on their own term keeps each least-slope code
     status, out, err = run(capsys, GOOD, mode="centred")
+    assert status == 0 and err == ""
+    results, last = read_report(out)
+    assert results == read_report(run(capsys, GOOD)[1])[0]
+    assert last == "worst part P3, 95.81 ppm/C, centred trim"
+    assert sum("its least-slope code is kept" in line for line in out.splitlines()) == 3
+
+
+def test_centred_good_file(capsys):
+    status, out, err = run(capsys, GOOD, mode="centred-typical")
     assert status == 0, err
     assert err == ""
 
@@ -166,19 +187,19 @@ def test_centred_good_file(capsys):
         assert code != PICKED[part]
         assert slope == pytest.approx(slope_by_hand(part, code) * 1e3, abs=1e-5)
         assert tc == pytest.approx(tc_by_hand(part, code), rel=5e-4)
-    assert last.endswith(", centred trim")
+    assert last.endswith(", centred-typical trim")
 
 
 def test_centred_reversed_file_gives_the_same_worst(capsys):
-    _, forward, _ = run(capsys, GOOD, mode="centred")
-    status, out, err = run(capsys, CASES / "trim_reversed.csv", mode="centred")
+    _, forward, _ = run(capsys, GOOD, mode="centred-typical")
+    status, out, err = run(capsys, CASES / "trim_reversed.csv", mode="centred-typical")
     assert status == 0, err
 
     results, last = read_report(out)
     assert list(results) == ["P3", "P2", "P1"]
     assert results == read_report(forward)[0]
     worst_part = max(results, key=lambda part: results[part][2])
-    assert last == f"worst part {worst_part}, {results[worst_part][2]:.2f} ppm/C, centred trim"
+    assert last == f"worst part {worst_part}, {results[worst_part][2]:.2f} ppm/C, centred-typical trim"
     assert last == read_report(forward)[1]
 
 
@@ -193,12 +214,12 @@ def test_centred_reversed_file_gives_the_same_worst(capsys):
 )
 def test_centred_bad_terms_table(capsys, name, reason):
     assert (CASES / name).exists()
-    assert_one_error(*run(capsys, GOOD, CASES / name, mode="centred"), f"{CASES / name}{reason}")
+    assert_one_error(*run(capsys, GOOD, CASES / name, mode="centred-typical"), f"{CASES / name}{reason}")
 
 
 def test_centred_command_line():
     done = subprocess.run([sys.executable, "-m", "vref.trim", str(GOOD), "--terms",
-                           str(CASES / "trim_terms_tc2_nan.csv"), "--mode", "centred"],
+                           str(CASES / "trim_terms_tc2_nan.csv"), "--mode", "centred-typical"],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 2
     assert done.stdout == ""

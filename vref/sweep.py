@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .curvature import FEATURES, MID_CODE
 from .measure import CENTRED_CHORD_C, in_window
 from .spice import read_measures, read_table
 
@@ -210,6 +211,7 @@ def trim_control(vdd):
         "let best_slope = 1e9",
         f"let best_code = {CODES}",
         "let best_row = 0",
+        "let best_index = 0",
         f"while index < {CODES}",
         "  let cold = {$scan0}.vref_scan[code_rows[index]]",
         "  let hot = {$scan1}.vref_scan[code_rows[index]]",
@@ -219,6 +221,7 @@ def trim_control(vdd):
         "    let best_slope = slope",
         "    let best_code = code",
         "    let best_row = code_rows[index]",
+        "    let best_index = index",
         "  end",
         "  let index = index + 1",
         "end",
@@ -253,9 +256,57 @@ def trim_control(vdd):
     ]
 
 
-def centred_control(vdd, tc2):
-    """Pick the code whose chord slope is nearest 67 tc2 (tc2 in V/C^2 by code),
-    then sweep temperature at that code."""
+def estimate_control(coefficients):
+    """Estimate the part's quadratic term at its least-slope code from its scan,
+    as vref.curvature.estimate does, and flag a part that it cannot be trusted on."""
+    rows_by_code = [CODE_VALUES[index] for index in sorted(range(CODES), key=gray)]
+    weights = dict(zip(FEATURES, coefficients.weights))
+    low = dict(zip(FEATURES, coefficients.low))
+    high = dict(zip(FEATURES, coefficients.high))
+    inside = " & ".join(f"(({name} >= ({low[name]:.10g})) & ({name} <= ({high[name]:.10g})))"
+                        for name in FEATURES)
+    return [
+        "* THE PART'S OWN CURVATURE",
+        "* A regression on this generator's exponent (vref/curvature.py), from the",
+        "* shape of the chord slope across the codes: chord_ratio, zero_code, mid_share.",
+        f"compose rows_by_code values {' '.join(str(row) for row in rows_by_code)}",
+        "let chord_low = {$scan1}.vref_scan[rows_by_code[0]] - {$scan0}.vref_scan[rows_by_code[0]]",
+        f"let chord_mid = {{$scan1}}.vref_scan[rows_by_code[{MID_CODE}]] - "
+        f"{{$scan0}}.vref_scan[rows_by_code[{MID_CODE}]]",
+        f"let chord_high = {{$scan1}}.vref_scan[rows_by_code[{CODES - 1}]] - "
+        f"{{$scan0}}.vref_scan[rows_by_code[{CODES - 1}]]",
+        "let chord_ratio = chord_high / chord_low",
+        "let mid_share = chord_mid / (chord_high - chord_low)",
+        "let zero_code = -1",
+        "let walk = 0",
+        f"while walk < {CODES - 1}",
+        "  let lower = {$scan1}.vref_scan[rows_by_code[walk]] - {$scan0}.vref_scan[rows_by_code[walk]]",
+        "  let upper = {$scan1}.vref_scan[rows_by_code[walk + 1]] - {$scan0}.vref_scan[rows_by_code[walk + 1]]",
+        "  if (zero_code < 0) & (lower <= 0) & (upper > 0)",
+        "    let zero_code = walk + lower / (lower - upper)",
+        "  end",
+        "  let walk = walk + 1",
+        "end",
+        f"let estimate = ({coefficients.constant:.10g})"
+        + "".join(f" + ({weights[name]:.10g}) * {name}" for name in FEATURES),
+        "let own = 0",
+        f"if (zero_code >= 0) & {inside}",
+        f"  if (estimate >= ({coefficients.term_low:.10g})) & (estimate <= ({coefficients.term_high:.10g}))",
+        "    let own = 1",
+        "  end",
+        "end",
+        "if zero_code >= 0",
+        '  echo "curvature_estimate = $&estimate"',
+        "end",
+        'echo "centred_own = $&own"',
+    ]
+
+
+def centred_control(vdd, tc2, coefficients):
+    """Pick the code whose chord slope is nearest 67 c, with c the typical
+    quadratic term of each code (tc2 in V/C^2 by code) shifted to the part's
+    own estimate at its least-slope code, then sweep temperature at that code.
+    A flagged part keeps its least-slope code."""
     tc2 = np.asarray(tc2, dtype=float)
     if tc2.shape != (CODES,) or not np.all(np.isfinite(tc2)):
         raise SweepError(f"the centred pick needs {CODES} finite quadratic terms")
@@ -268,22 +319,27 @@ def centred_control(vdd, tc2):
         "* CENTRED PICK",
         "* The vectors of the least-slope pick live in the plot of the second scan.",
         "setplot $scan1",
+    ] + estimate_control(coefficients) + [
         f"compose tc2_uv values {values}",
+        "let shift = estimate - tc2_uv[best_index]",
         "let index = 0",
         "let best_distance = 1e9",
-        f"let centred_code = {CODES}",
-        "let centred_row = 0",
-        f"while index < {CODES}",
-        "  let cold = {$scan0}.vref_scan[code_rows[index]]",
-        "  let hot = {$scan1}.vref_scan[code_rows[index]]",
-        f"  let distance = abs(hot - cold - {span:g} * {CENTRED_CHORD_C:g}e-6 * tc2_uv[index])",
-        "  let code = gray_codes[index]",
-        "  if (distance < best_distance) | ((distance = best_distance) & (code < centred_code))",
-        "    let best_distance = distance",
-        "    let centred_code = code",
-        "    let centred_row = code_rows[index]",
+        "let centred_code = best_code",
+        "let centred_row = best_row",
+        "if own = 1",
+        f"  let centred_code = {CODES}",
+        f"  while index < {CODES}",
+        "    let cold = {$scan0}.vref_scan[code_rows[index]]",
+        "    let hot = {$scan1}.vref_scan[code_rows[index]]",
+        f"    let distance = abs(hot - cold - {span:g} * {CENTRED_CHORD_C:g}e-6 * (tc2_uv[index] + shift))",
+        "    let code = gray_codes[index]",
+        "    if (distance < best_distance) | ((distance = best_distance) & (code < centred_code))",
+        "      let best_distance = distance",
+        "      let centred_code = code",
+        "      let centred_row = code_rows[index]",
+        "    end",
+        "    let index = index + 1",
         "  end",
-        "  let index = index + 1",
         "end",
         'echo "code_centred = $&centred_code"',
         "alter vcode dc = $&centred_row",
@@ -295,17 +351,19 @@ def centred_control(vdd, tc2):
     ]
 
 
-def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None):
+def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None, coefficients=None):
     """Write the scan deck, with the trim search after it when trim is set.
 
     The trim search picks the least-slope code and then the centred code, which
-    needs tc2, the typical quadratic term of every code in V/C^2.
+    needs tc2, the typical quadratic term of every code in V/C^2, and the
+    coefficients of the part's own estimate (vref.curvature).
     """
     points = scan_points(vdd) if points is None else [(float(v), float(t)) for v, t in points]
     if trim and points != scan_points(vdd):
         raise SweepError(f"the trim search needs the scan at {SCAN_TEMPS} C and {vdd} V alone")
-    if trim and tc2 is None:
-        raise SweepError("the trim search needs the typical quadratic terms for its centred pick")
+    if trim and (tc2 is None or coefficients is None):
+        raise SweepError("the trim search needs the typical quadratic terms and the estimate's coefficients "
+                         "for its centred pick")
     for name in ("scan.txt", "temp.txt", "vsupply.txt", "centred.txt"):
         (Path(path).parent / name).unlink(missing_ok=True)
 
@@ -314,7 +372,7 @@ def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None):
     control = ["option klu", "set appendwrite", f"save {' '.join(SAVED)}", "", "* CODE SCAN"]
     control += scan_control(points)
     if trim:
-        control += [""] + trim_control(vdd) + [""] + centred_control(vdd, tc2)
+        control += [""] + trim_control(vdd) + [""] + centred_control(vdd, tc2, coefficients)
     Path(path).write_text(bench_netlist(header, netlist, vdd)
                           + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
