@@ -181,3 +181,38 @@ The third review took the plan as it stood once the brief was built (commit a975
      - medium
      - Not built yet. It belongs to the drawn-macro work, in which a fault in a drawn leaf patches its schematic and its layout script together and is rebuilt with ``make layout``. vref_start is a schematic today, so the injector fault still reaches the benches and fails startup_fast_ramp at every corner.
      - Not built yet. ``signoff run signoff/vref.toml --only faults`` once the leaves are drawn.
+
+Fifth review
+------------
+
+The fifth review read the plan's centred mode on the part's own curvature, the work item and the trim code before the estimate was built (VREF plan design review, section "Fifth round: the part's own curvature estimate"). One reviewer fitted three feature sets to 21 trim runs at tt, without running a simulation. The figures in the failing cases are the reviewer's. The fourth round's findings (E1 to E5) concern the curvature correction and are entered here with it. Unless a figure names another run, the covering figures come from the 63 runs of ``signoff sim signoff/vref.toml trim`` at signoff's default seed, CI's draw, on the tree of commit 7740700.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Between 27 and 105 C a change of the bias current's temperature exponent and of its bend move the chords alike across codes, so two temperatures cannot tell them apart, and the estimate reads the exponent. Raising the table's curvature by 0.2 uV/C2 at every code moved the reviewer's fitted estimates by -0.25, -0.12 and -0.07 uV/C2. A correction that changes the bend and not the exponent breaks the relation; a file fitted before it would read about 0.8 uV/C2 off.
+     - high
+     - The estimate is called a regression on this generator's exponent wherever it appears: in vref/curvature.py, in the notes of vref/curvature_fit.csv written by ``make estimate``, in the Makefile beside the target, and in the README. The coefficients are fitted on seed 17 and judged on CI's draw. Centring on the typical table stays as the mode centred-typical, and a flagged part keeps its least-slope code.
+     - The project's rows curvature_estimate (0.3 uV/C2) and curvature_estimate_stretch (0.1 uV/C2) on the trim bench: 0.092 uV/C2 at worst (ss_cold sample 11), 0.036 rms and 0.070 at worst in the fit itself. The correction's work must run ``make estimate`` again on each candidate.
+   * - F2
+     - Synthetic parts of known curvature shift every chord by 78 c, so a test on them either fails or runs on invented coefficients that never check the committed ones.
+     - medium
+     - The tests use recorded scans: six parts of CI's draw, the plain run of each corner and its first sample, chosen by that rule, with their measured terms (tests/cases/estimate_parts.csv, written by estimate_cases.py). The arithmetic is tested on hand-written coefficients with hand-worked answers, one file with the sign of a coefficient flipped and one with every coefficient doubled.
+     - tests/test_curvature.py: each recorded part's estimate with the committed coefficients within 0.1 uV/C2 of its measured term, in both input orders (parts and codes reversed); -13.25, -6.75 and -26.5 uV/C2 from the three hand-written files; ngspice's estimate in the trim deck equal to the Python one on the recorded and hand-worked scans; the production trim's codes equal to the bench's.
+   * - F3
+     - VREF at 27 C is not free of the test floor's errors: with it in the fit, a cold insertion 2 C warm moved the estimate by 0.043 uV/C2 and a slow part trimmed 0.6 V from the supply of its fit by 0.039. A check that varied only the hot insertion would see 0.005.
+     - medium
+     - The features read only the shape of the chord slope across codes (its ratio at codes 63 and 0, the zero-slope position, and its share at code 31), which no common scale of the chords moves. VREF at 27 C is left out, at the cost of the error: the fits with it gave about 0.03 uV/C2 on the other draw, against 0.09 without.
+     - The bench estimate_floor (``make estimate-floor``) at the three corners, recorded in the README: with the cold insertion at 25 or 29 C the estimate moved by 0.016 to 0.024 uV/C2, with the hot one at 104 or 106 C by 0.007 to 0.011, and with the supply 0.3 V either side by 0.001 to 0.015, all within the budget of 0.05 uV/C2.
+   * - F4
+     - A part outside the fit's range gets a wild code or stops the lot: with D5 stuck low the reviewer's fits sent a part to codes 21, 0 and 14 (119, 1273 and 89 ppm/C, against 78.6 by least slope), and with D5 stuck high the part has no zero-slope code, which would have ended the whole file with exit status 2.
+     - medium
+     - The coefficients file stores each feature's range over the fit's runs and the range of the term, each widened by half its span. A part outside them, or with no zero-slope code, keeps its least-slope code, is predicted with the typical term and is flagged in the report, and the rest of the file is trimmed. A garbled, missing or non-finite coefficients file is refused with one line and exit status 2.
+     - tests/test_curvature.py: parts with D5 stuck low and stuck high (tests/cases/estimate_stuck.csv) flagged and kept at their least-slope codes beside a good part; twelve damaged coefficients files and a missing one refused. No run of CI's draw was flagged.

@@ -101,3 +101,10 @@ Cause: M2's drain. It sat on pbias, about 2.2 V above x at 3.3 V, so its drain-s
 A first fix put a 3-unit NMOS cascode with its gate on g2 under pbias and nothing else. The local slope fell to at most 2.6, 3.0 and 2.7 mV/V (tt, ss, ff), but I_u lost the barrier lowering that had lowered its temperature exponent, which went from 0.29 to 0.37 at tt. The quadratic term at the trim code went from -0.97 to -1.23 uV/C2 at tt, -1.37 at ss_cold and -1.07 at ff_hot, the trimmed TC from 74 to 92 ppm/C at tt and 102 at ss_cold, and the centred TC, still read with the typical terms of the old core, to 68 ppm/C at ss_cold, past its 60 ppm/C row (`signoff sim signoff/vref.toml trim --corner tt,ss_cold,ff_hot --samples 0 --schematic`). It was dropped.
 
 Fix: M2 has a 4-unit cascode with its gate on g2, which holds M2's drain near 0.35 V, and M1 has 15 units per series device instead of 16. Scratch temperature sweeps of I_u at code 19 picked that step. Cascoded, M2 at 68 units would have given the old exponent and curvature back, but the array has no room for four more M2 fingers, and M1 at 15 units gives a lower exponent (0.15 at tt), which leaves less curvature at the trim code. The cascode takes four M1 slots of the NMOS array. On the extracted core (`signoff sim signoff/vref.toml trim slope supply loop startup_fast startup_slow mismatch --corner tt,ss_cold,ff_hot`, with the 20 mismatch samples of each corner, on the cells and layout script of commit 31137e1, and the same figures again in the run of .ci/run on a clean clone of commit 1576a31) the largest local supply slope is 2.14 to 2.58 mV/V over the three corners, the line regulation 1.13 to 1.37 mV/V, and the quadratic term at the trim code -0.60, -0.81 and -0.34 uV/C2 at tt, ss_cold and ff_hot. The trimmed TC is 14 to 69 ppm/C over the 60 samples, against 47 to 94 before. I_u rose from 117 to 135 nA at tt, and the supply current at code 63 from 14.31 to 16.54 uA. The start-up error after the 10 us ramp is 0.284 % at worst (ss_cold, -40 C), the phase margin 78.8 degrees at worst (ff_hot) and the output sigma 2.89 mV at tt. The trim code stays at 19. The cascode's own impact ionisation is what is left of the rise at 3.6 V.
+
+Centred trim on the typical curvature
+-------------------------------------
+
+The centred trim first read each code's quadratic term from the typical terms table, since the test floor does not know a part's corner. At the least-slope code the table gives -0.63 uV/C2 (code 19, a fit through -40, 27 and 105 C), while the parts' own terms (from their temperature sweeps) were -0.42 to -0.69 uV/C2 over the tt runs, -0.65 to -0.91 over the ss_cold ones and -0.14 to -0.44 over the ff_hot ones in the run of .ci/run on a clean clone of commit c61d73c. The chord target 67 c was then too steep for fast parts and too shallow for slow ones, so their vertices landed off 32.5 C. The centred TC was 16.7 to 37.3 ppm/C at ff_hot and 28.7 to 44.2 ppm/C at ss_cold, and tc_centred_stretch (40 ppm/C) was missed on 4 of the 63 runs. The production trim predicted each part's box TC with the same typical term, 1.3 to 18.5 ppm/C under the simulated TC at ss_cold and 14.1 to 34.7 ppm/C over it at ff_hot, and named a tt part at 55.5 ppm/C as the worst, where the worst simulated part was at ss_cold, 68.9 ppm/C.
+
+Fix: the centred mode reads the part's own term, estimated from the shape of its chord slope across codes by coefficients fitted on trim runs of another seed (vref/curvature.py, ``make estimate``), and the production trim predicts with it in every mode. Over the 63 trim runs at signoff's default seed on the tree of commit 7740700, which are the same scans, the centred TC is 9.9 to 21.4 ppm/C at ff_hot and 28.7 to 38.6 ppm/C at ss_cold, and tc_centred_stretch is met on every run. The prediction lies within -7.3 to +5.3 ppm/C of the simulated TC over both modes. Centring on the typical table stays as the mode centred-typical.

@@ -82,18 +82,47 @@ The trimmed TC is set by the curvature of the diode's V_T0 at constant inversion
 
 model/vref.va holds, for each code, VREF at 27 C, its linear and quadratic temperature terms and its line regulation, with the buffer's output resistance and the supply current. The model bench (benches/model.py) scans every code of the extracted core at -40, 27 and 105 C at the corner's supply and at 2.7 and 3.6 V at 27 C, fits the terms (vref/fit.py), compiles the model with OpenVAF and compares the two every 5 C from -37.5 to 102.5 C at codes 0, the zero-slope code and 63. It uses the same sweep deck as the trim bench (vref/sweep.py), each run afresh. The model's parameter defaults (model/vref_terms.vams, model/vref_select.vams) and the typical table vref/terms_tt.csv are written by `make terms` from a fresh model run at tt. `make model` compiles build/vref.osdi.
 
-`python3 -m vref.trim FILE` is the production trim. It reads the 27 and 105 C scans of measured parts, picks each part's code by the same function as the trim bench, and predicts the box TC with the typical quadratic term of that code. `--mode centred` picks the centred code instead (next section). The datasheet gives the file format.
+`python3 -m vref.trim FILE` is the production trim. It reads the 27 and 105 C scans of measured parts, picks each part's code by the same function as the trim bench, and predicts the box TC with the part's own quadratic term (next section). `--mode centred` picks the centred code instead. The datasheet gives the file format.
 
 ## Trim modes
 
-Both modes pick a code from the same two scans at 27 and 105 C, in the trim bench and in the production trim alike.
+Every mode picks a code from the same two scans at 27 and 105 C, in the trim bench and in the production trim alike.
 
 | Mode | Rule | Test floor |
 |---|---|---|
 | least slope (the specification's, and the default) | the code of least chord slope from 27 to 105 C | `python3 -m vref.trim parts.csv` |
-| centred | the code whose chord slope is nearest 67 c, with c that code's quadratic term in vref/terms_tt.csv | `python3 -m vref.trim --mode centred parts.csv` |
+| centred | the code whose chord slope is nearest 67 c, with c the part's own estimated term | `python3 -m vref.trim --mode centred parts.csv` |
+| centred on the typical table | the same, with c that code's quadratic term in vref/terms_tt.csv | `python3 -m vref.trim --mode centred-typical parts.csv` |
 
-A part whose VREF is b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the middle of -40 to 105 C, when its chord from 27 to 105 C is 67 c. The box then holds 5256 |c| instead of the 11236 |c| that a zero chord leaves. Every locked row uses the least-slope code. The trim bench also picks the centred code and prints code_centred and tc_centred_ppm, the box TC of its own temperature sweep at that code, held by the project's rows tc_centred (60 ppm/C) and tc_centred_stretch (40 ppm/C). The centred mode reads the typical curvature of each code, since the test floor does not know the part's corner, so it centres slow and fast parts less well than typical ones.
+A part whose VREF is b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the middle of -40 to 105 C, when its chord from 27 to 105 C is 67 c. The box then holds 5256 |c| instead of the 11236 |c| that a zero chord leaves. Every locked row uses the least-slope code. The trim bench also picks the centred code and prints code_centred and tc_centred_ppm, the box TC of its own temperature sweep at that code, held by the project's rows tc_centred (60 ppm/C) and tc_centred_stretch (40 ppm/C).
+
+### The part's own curvature
+
+The typical table centres slow and fast parts badly: at the least-slope code the quadratic term is -0.65 to -0.91 uV/C2 over the ss_cold samples and -0.14 to -0.44 over the ff_hot ones, against -0.63 in the table at code 19 (design failures note, "Centred trim on the typical curvature"). So the centred mode estimates each part's term at its least-slope code from its own scan (vref/curvature.py) and shifts the typical table's shape across codes to it. The estimate is a linear function of three features of the chord slope s(code) from 27 to 105 C, each free of the scale that an error of the hot insertion's temperature puts on every chord: the ratio s(63) / s(0), the fractional code where s passes through zero, and s(31) / (s(63) - s(0)). VREF at 27 C is left out, since the cold insertion's temperature and the supply move it and the bench scans slow parts at 2.7 V and fast ones at 3.6 V; with it, the error would fall to about 0.03 uV/C2.
+
+Two temperatures cannot tell the bias current's temperature exponent from its bend, so the estimate is a regression on this generator's exponent, not a measurement of curvature (design review note, finding F1). Its coefficients, vref/curvature_fit.csv, are fitted by `make estimate` on the trim bench's 63 runs at seed 17, so that CI's runs, at signoff's default seed, judge it out of sample. The file stores each feature's range over those runs and the range of the term, each widened by half its span on both sides. It must be fitted again whenever the core changes. A part outside a range, or without a zero-slope code (a stuck bit), keeps its least-slope code, is flagged in the report and is predicted with the typical term; the rest of the file is still trimmed. A missing, garbled or non-finite coefficients file is refused with one line and exit status 2.
+
+The trim bench prints the estimate and its error against the quadratic term of its own temperature sweep at the least-slope code, held by the project's rows curvature_estimate (0.3 uV/C2, which still catches a stale file, a sign slip or a factor of 2) and curvature_estimate_stretch (0.1 uV/C2). In the fit the error is 0.036 uV/C2 rms and 0.070 at worst. Over the 63 runs of `signoff sim signoff/vref.toml trim` at the default seed on the tree of commit 7740700 it is 0.092 uV/C2 at worst (ss_cold sample 11) and no part is flagged.
+
+| Trim, same 63 runs | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| least slope, box TC | 23.5 to 59.1 ppm/C | 44.1 to 68.9 ppm/C | 14.2 to 35.0 ppm/C |
+| centred on the part's own term | 19.7 to 33.6 ppm/C | 28.7 to 38.6 ppm/C | 9.9 to 21.4 ppm/C |
+| centred on the typical table (CI run of commit c61d73c, same scans) | 19.7 to 31.5 ppm/C | 28.7 to 44.2 ppm/C | 16.7 to 37.3 ppm/C |
+
+Centring on the part's own term brings the worst centred TC from 44.2 to 38.6 ppm/C and meets tc_centred_stretch on every run, where the typical table missed it on 4 of 63. The code step is most of what is left: one code moves the chord by about 0.029 mV/C, and with it the vertex by that step over 2 |c|, about 24 C at -0.6 uV/C2 and 43 C at -0.34 uV/C2, so a part can sit half of that away from 32.5 C.
+
+The production trim predicts each part's box TC with its own term in every mode. On the same 63 runs its prediction lies within -6.4 to +5.3 ppm/C of the simulated TC for the least-slope code and -7.3 to +3.6 ppm/C for the centred code, and it names ss_cold sample 20 at 68.88 ppm/C as the worst least-slope part where the bench's worst is sample 11 at 68.89. With the typical term the prediction was 1.3 to 18.5 ppm/C low at ss_cold and 14.1 to 34.7 ppm/C high at ff_hot, and it named a tt part at 55.5 ppm/C as the worst.
+
+The test floor's errors move the estimate little (design review note, finding F3). The bench estimate_floor (`make estimate-floor`) scans each corner's plain part at 27 and 105 C, then with the cold insertion at 25 and 29 C, the hot one at 104 and 106 C and the supply 0.3 V either side of the corner's, and reads each pair as if it had been taken at 27 and 105 C at the corner's supply. The budget is 0.05 uV/C2 for each move, a sixth of the error row. On the tree of commit 7740700:
+
+| Move of the estimate, uV/C2 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| cold insertion at 25 C / 29 C | -0.020 / +0.020 | -0.024 / +0.024 | -0.016 / +0.016 |
+| hot insertion at 104 C / 106 C | -0.009 / +0.009 | -0.011 / +0.011 | -0.007 / +0.007 |
+| supply 0.3 V low / high | -0.001 / +0.001 | +0.007 / +0.002 | -0.002 / +0.015 |
+
+The largest move, 0.024 uV/C2, is within the budget. The centred code moved by one under some of these readings (tt: 17 with the cold insertion at 25 C and the hot at 104 C, against 18; ff_hot: 19 with the cold at 29 C, the hot at 106 C or the supply high, against 18), since a part near a decision boundary changes code under the chord's own error as well as the estimate's.
 
 ## Cost of a trim run
 

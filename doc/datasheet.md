@@ -110,38 +110,54 @@ The file has a header line naming the columns part, code, vref27_v and vref105_v
 | vref27_v | VREF at 27 C, V |
 | vref105_v | VREF at 105 C, V |
 
-Both modes use the same two measurements and differ only in the code they pick.
+Every mode uses the same two measurements and differs only in the code it picks.
 
 | Mode | Rule | Command |
 |---|---|---|
 | least slope (default) | the code of least chord slope from 27 to 105 C | `python3 -m vref.trim parts.csv` |
-| centred | the code whose chord slope is nearest 67 c, with c the quadratic term of that code at tt | `python3 -m vref.trim --mode centred parts.csv` |
+| centred | the code whose chord slope is nearest 67 c, with c the part's own estimated quadratic term | `python3 -m vref.trim --mode centred parts.csv` |
+| centred on the typical table | the same, with c the quadratic term of that code at tt | `python3 -m vref.trim --mode centred-typical parts.csv` |
 
-The least-slope rule is the specification's, and every locked figure uses it. It zeroes the chord from 27 to 105 C, which leaves the parabola's full excursion at -40 C. A parabola b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the middle of -40 to 105 C, when b = -11 c, and its chord from 27 to 105 C is then 67 c. The centred rule picks that code, which halves the box that a given curvature leaves (5256 |c| against 11236 |c| over 145 C). The curvature c of each code comes from the typical terms table (vref/terms_tt.csv, written by `make terms`), since the test floor does not know the part's corner. The tool's `--terms` option names another table.
+The least-slope rule is the specification's, and every locked figure uses it. It zeroes the chord from 27 to 105 C, which leaves the parabola's full excursion at -40 C. A parabola b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the middle of -40 to 105 C, when b = -11 c, and its chord from 27 to 105 C is then 67 c. The centred rule picks that code, which halves the box that a given curvature leaves (5256 |c| against 11236 |c| over 145 C).
 
-For each part the tool prints the code, its measured slope and the box TC from -40 to 105 C predicted with the quadratic term of that code at tt, and it ends with the worst part. A file with a missing column, a code outside 0 to 63, a repeated or missing code, an empty or non-numeric value, or a last line cut short is refused with one line naming the file and line, exit status 2, and no other output.
+The part's own term is estimated from its scan: a linear function, with the coefficients in vref/curvature_fit.csv, of the ratio of the chord slopes at codes 63 and 0, the fractional code where the chord slope passes through zero, and the chord slope at code 31 as a share of the span from code 0 to 63. None of them moves when the hot insertion's temperature scales every chord alike. The typical terms table (vref/terms_tt.csv) gives the shape of c across codes, shifted so that the part's least-slope code reads its estimate. The estimate is a regression on this design's bias, fitted on simulated trim runs, and holds only for the core that it was fitted on. Against the measured term of 63 simulated parts that the fit had not seen, at the three corners with mismatch, it erred by 0.092 uV/C2 at worst; insertions 2 C off, or the supply 0.3 V off, moved it by 0.024 uV/C2 at most (README, section "Trim modes"). A part outside the ranges stored with the coefficients, or without a zero-slope code, as with a stuck code bit, keeps its least-slope code and is flagged. The tool's `--terms` and `--coefficients` options name other files.
 
-For example, on the synthetic parts of the tool's tests (tests/cases/trim_good.csv with the table tests/cases/trim_terms.csv):
+For each part the tool prints the code, its measured slope, the quadratic term that it predicts with (the part's own, or the typical one for a flagged part) and the box TC from -40 to 105 C predicted with it. It then lists the flagged parts and ends with the worst part. A file with a missing column, a code outside 0 to 63, a repeated or missing code, an empty or non-numeric value, or a last line cut short, and a missing or garbled terms table or coefficients file, are refused with one line naming the file and line, exit status 2, and no other output.
 
-```
-part  code  slope_mv_per_c  tc_ppm
-P1      15         0.00675   70.18
-P2      29        -0.00311   92.13
-P3      42        -0.00270   95.81
-worst part P3, 95.81 ppm/C
-```
-
-and with `--mode centred`:
+For example, on six parts recorded from the trim bench's runs at signoff's default seed on the tree of commit 7740700 (tests/cases/estimate_parts.csv), whose simulated least-slope TCs are 44.04, 64.20, 20.22, 43.08, 63.23 and 19.34 ppm/C in those runs:
 
 ```
-part  code  slope_mv_per_c  tc_ppm
-P1      17         0.07203   38.81
-P2      33         0.07341   43.66
-P3      49         0.08755   45.74
-worst part P3, 45.74 ppm/C, centred trim
+part              code  slope_mv_per_c  term_uv_per_c2  term     tc_ppm
+tt                  19         0.00143          -0.596  own       44.62
+ss_cold             19         0.01142          -0.808  own       64.79
+ff_hot              19        -0.00881          -0.344  own       20.26
+tt_sample_1         19         0.00067          -0.580  own       42.93
+ss_cold_sample_1    19         0.01067          -0.794  own       63.28
+ff_hot_sample_1     19        -0.00957          -0.330  own       18.72
+worst part ss_cold, 64.79 ppm/C, least-slope trim
 ```
 
-A full scan is used rather than a search, because it is robust to a DAC that is not monotonic at the major carries. The slope step between neighbouring codes near the trim code is about 0.03 mV/C, so the chord slope after a least-slope trim is within about 0.015 mV/C of zero. The rest of the TC after trim is the curvature of the diode, about -0.6 uV/C2 at tt, which the two-temperature trim can't remove. Both modes read the curvature of the typical part, so the prediction is optimistic for slow parts, whose curvature is larger, and pessimistic for fast ones.
+and with `--mode centred`, against simulated centred TCs of 29.10, 33.99, 21.35, 28.38, 33.21 and 19.34 ppm/C:
+
+```
+part              code  slope_mv_per_c  term_uv_per_c2  term     tc_ppm
+tt                  18        -0.02724          -0.612  own       28.27
+ss_cold             17        -0.04778          -0.840  own       32.41
+ff_hot              18        -0.03688          -0.360  own       20.13
+tt_sample_1         18        -0.02785          -0.596  own       26.81
+ss_cold_sample_1    17        -0.04869          -0.826  own       31.04
+ff_hot_sample_1     19        -0.00957          -0.330  own       18.72
+worst part ss_cold, 32.41 ppm/C, centred trim
+```
+
+A part with D5 stuck low or stuck high (tests/cases/estimate_stuck.csv) is flagged:
+
+```
+flagged tt_d5_low: chord_ratio -0.3346 outside -1.186 to -0.8666; mid_share 0.2507 outside 0.1293 to 0.2057; its least-slope code is kept, its TC is predicted with the typical term
+flagged tt_d5_high: no zero-slope code; its least-slope code is kept, its TC is predicted with the typical term
+```
+
+A full scan is used rather than a search, because it is robust to a DAC that is not monotonic at the major carries. The slope step between neighbouring codes near the trim code is about 0.03 mV/C, so the chord slope after a least-slope trim is within about 0.015 mV/C of zero. The rest of the TC after trim is the curvature of the diode, about -0.6 uV/C2 at tt, which the two-temperature trim can't remove.
 
 ## Behavioural model
 
