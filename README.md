@@ -100,7 +100,7 @@ A part whose VREF is b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the mid
 
 The typical table centres slow and fast parts badly: at the least-slope code the quadratic term is -0.65 to -0.91 uV/C2 over the ss_cold samples and -0.14 to -0.44 over the ff_hot ones, against -0.63 in the table at code 19 (design failures note, "Centred trim on the typical curvature"). So the centred mode estimates each part's term at its least-slope code from its own scan (vref/curvature.py) and shifts the typical table's shape across codes to it. The estimate is a linear function of three features of the chord slope s(code) from 27 to 105 C, each free of the scale that an error of the hot insertion's temperature puts on every chord: the ratio s(63) / s(0), the fractional code where s passes through zero, and s(31) / (s(63) - s(0)). VREF at 27 C is left out, since the cold insertion's temperature and the supply move it and the bench scans slow parts at 2.7 V and fast ones at 3.6 V; with it, the error would fall to about 0.03 uV/C2.
 
-Two temperatures cannot tell the bias current's temperature exponent from its bend, so the estimate is a regression on this generator's exponent, not a measurement of curvature (design review note, finding F1). Its coefficients, vref/curvature_fit.csv, are fitted by `make estimate` on the trim bench's 63 runs at seed 17, so that CI's runs, at signoff's default seed, judge it out of sample. The file stores each feature's range over those runs and the range of the term, each widened by half its span on both sides. It must be fitted again whenever the core changes. A part outside a range, or without a zero-slope code (a stuck bit), keeps its least-slope code, is flagged in the report and is predicted with the typical term; the rest of the file is still trimmed. A missing, garbled or non-finite coefficients file is refused with one line and exit status 2.
+Two temperatures cannot tell the bias current's temperature exponent from its bend, so the estimate is a regression on this generator's exponent, not a measurement of curvature (design review note, finding F1). Its coefficients, vref/curvature_fit.csv, are fitted by `make estimate` on the trim bench's 63 runs at seed 17, so that CI's runs, at signoff's default seed, judge it out of sample. The file stores each feature's range over those runs and the range of the term, each widened by half its span on both sides. It must be fitted again whenever the core changes; until it is, the mode centred-typical, on a terms table written again by `make terms`, is the one to fall back on. A part outside a range, or without a zero-slope code (a stuck bit), keeps its least-slope code, is flagged in the report and is predicted with the typical term; the rest of the file is still trimmed. A missing, garbled or non-finite coefficients file is refused with one line and exit status 2.
 
 The trim bench prints the estimate and its error against the quadratic term of its own temperature sweep at the least-slope code, held by the project's rows curvature_estimate (0.3 uV/C2, which still catches a stale file, a sign slip or a factor of 2) and curvature_estimate_stretch (0.1 uV/C2). In the fit the error is 0.036 uV/C2 rms and 0.070 at worst. Over the 63 runs of `signoff sim signoff/vref.toml trim` at the default seed on the tree of commit 7740700 it is 0.092 uV/C2 at worst (ss_cold sample 11) and no part is flagged.
 
@@ -156,7 +156,7 @@ The box TC at the picked code moved by at most 0.0002 ppm/C, the line regulation
 
 The project needs `signoff`, the sign-off command of this machine. `make test` runs the Python tests, draws the core, runs layout/rules.py on it, then runs `signoff run` on signoff/vref_core.toml (DRC, LVS, extraction and the core bench at the three corners, with the planted layout fault) and on signoff/vref.toml (every row of the specification on the extracted core, the model bench and the two circuit faults), and prints the open items of signoff/pending, which is empty. Only a last line of SIGNOFF PASS is signed off.
 
-`make run` draws the core if it is missing, runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the largest local supply slope, the residual curvature at the chosen code, its slope step to the neighbouring codes, and the centred code with its box TC. Every make target draws the core first when it is missing or older than the cells or the layout script. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
+`make run` draws the core if it is missing, runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the largest local supply slope, the residual curvature at the chosen code, its slope step to the neighbouring codes, the part's estimated quadratic term with its error, and the centred code with its box TC. `make estimate` fits the estimate's coefficients again (about 7 minutes on 8 cores) and `make estimate-floor` runs the test floor's moves of the estimate; neither runs in CI. Every make target draws the core first when it is missing or older than the cells or the layout script. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
 The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 042ac10 with an empty HOME exited 0 after 625 s (10 min 25 s) on 8 cores (the vref.toml spec check 471 s, its faults 97 s), with SIGNOFF PASS on both configurations and 235 Python tests passed. It gave the figures above. The run of commit e735d3a, whose trim deck differs from it in comments only, exited 0 after 633 s (spec check 484 s, faults 88 s) with the same figures, and the last run, of commit c61d73c (a test and the cost script changed), exited 0 after 684 s (spec check 525 s, faults 96 s) with the same figures. The run of commit 1576a31, with the old code scan, took 22 min 11 s (spec check 1115 s, faults 134 s). Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
@@ -165,8 +165,8 @@ The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI
 | Folder | Contents |
 |---|---|
 | cells/ | the leaf cells and vref_top, SPICE |
-| benches/ | ngspice decks, the trim and model command benches, the side-by-side cost script of the trim run and the crossings configuration |
-| vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit, line regulation, the model's fit, the production trim tool, the datasheet's table writer and the typical terms table |
+| benches/ | ngspice decks, the trim, model and estimate_floor command benches, the side-by-side cost script of the trim run and the crossings configuration |
+| vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit, line regulation, the model's fit, the part's own curvature estimate with its fitted coefficients, the production trim tool, the datasheet's table writer and the typical terms table |
 | model/ | the Verilog-A model and its generated parameter files |
 | layout/ | the KLayout script that draws vref_core, the one that renders doc/vref_core.png, and the rules script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
