@@ -25,7 +25,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, pick_code, slope_mv_per_c
+from .fit import read_noted_csv
+from .measure import MeasureError, slope_mv_per_c
 from .spice import SpiceOutputError, finite_number, read_measures
 
 FEATURES = ("chord_ratio", "zero_code", "mid_share")
@@ -171,36 +172,12 @@ def write_coefficients(path, coefficients, notes=()):
 def read_coefficients(path):
     """Read a coefficients file: the estimate's row and one row for each feature, each once."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CoefficientsFileError(f"{path}: cannot be read ({error.strerror})") from error
-    if not text:
+    if path.is_file() and path.stat().st_size == 0:
         raise CoefficientsFileError(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise CoefficientsFileError(f"{path}: the last line is cut short")
-
-    settings, notes, header, rows = {}, [], None, {}
-    for number, line in enumerate(text.splitlines(), 1):
-        where = f"{path} line {number}"
-        if line.startswith("#"):
-            body = line[1:].strip()
-            name, equals, value = body.partition("=")
-            if equals and name.strip() in SETTINGS:
-                settings[name.strip()] = _number(name.strip(), value.strip(), where)
-            else:
-                notes.append(body)
-            continue
-        if not line.strip():
-            continue
-        fields = [item.strip() for item in line.split(",")]
-        if header is None:
-            if tuple(fields) != COLUMNS:
-                raise CoefficientsFileError(f"{where}: columns are {fields}, expected {list(COLUMNS)}")
-            header = fields
-            continue
-        if len(fields) != len(COLUMNS):
-            raise CoefficientsFileError(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
+    texts, notes, lines = read_noted_csv(path, COLUMNS, SETTINGS, CoefficientsFileError)
+    settings = {name: _number(name, text, where) for name, (text, where) in texts.items()}
+    rows = {}
+    for where, fields in lines:
         name = fields[0]
         if name not in (TERM,) + FEATURES:
             raise CoefficientsFileError(f"{where}: unknown row {name!r}")
@@ -211,8 +188,6 @@ def read_coefficients(path):
             raise CoefficientsFileError(f"{where}: range {fields[2]} to {fields[3]} is empty")
         rows[name] = values
 
-    if header is None:
-        raise CoefficientsFileError(f"{path}: no column line")
     missing = [name for name in (TERM,) + FEATURES if name not in rows]
     if missing:
         raise CoefficientsFileError(f"{path}: rows missing: {', '.join(missing)}")

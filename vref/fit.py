@@ -111,15 +111,20 @@ def _setting(name, text, where):
     return text if name == "corner" else _number(name, text, where)
 
 
-def read_terms(path):
-    """Read a terms table. Every code from 0 to 63 must be there once, in order."""
+def read_noted_csv(path, columns, setting_names, error):
+    """Read a CSV table headed by '#' lines, which are notes or 'name = value' settings.
+
+    The first other line must name the columns. Returns the settings as
+    {name: (text, where)}, the notes, and each row as (where, fields). Every
+    problem raises error with the file and line.
+    """
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise TermsFileError(f"{path}: cannot be read ({error.strerror})") from error
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror})") from problem
     if text and not text.endswith("\n"):
-        raise TermsFileError(f"{path}: the last line is cut short")
+        raise error(f"{path}: the last line is cut short")
 
     settings, notes, header, rows = {}, [], None, []
     for number, line in enumerate(text.splitlines(), 1):
@@ -127,8 +132,8 @@ def read_terms(path):
         if line.startswith("#"):
             body = line[1:].strip()
             name, equals, value = body.partition("=")
-            if equals and name.strip() in SETTINGS:
-                settings[name.strip()] = _setting(name.strip(), value.strip(), where)
+            if equals and name.strip() in setting_names:
+                settings[name.strip()] = (value.strip(), where)
             else:
                 notes.append(body)
             continue
@@ -136,19 +141,30 @@ def read_terms(path):
             continue
         fields = [item.strip() for item in line.split(",")]
         if header is None:
-            if tuple(fields) != COLUMNS:
-                raise TermsFileError(f"{where}: columns are {fields}, expected {list(COLUMNS)}")
+            if tuple(fields) != tuple(columns):
+                raise error(f"{where}: columns are {fields}, expected {list(columns)}")
             header = fields
             continue
-        if len(fields) != len(COLUMNS):
-            raise TermsFileError(f"{where}: {len(fields)} fields, expected {len(COLUMNS)}")
+        if len(fields) != len(columns):
+            raise error(f"{where}: {len(fields)} fields, expected {len(columns)}")
+        rows.append((where, fields))
+    if header is None:
+        raise error(f"{path}: no column line")
+    return settings, notes, rows
+
+
+def read_terms(path):
+    """Read a terms table. Every code from 0 to 63 must be there once, in order."""
+    path = Path(path)
+    texts, notes, lines = read_noted_csv(path, COLUMNS, SETTINGS, TermsFileError)
+    settings = {name: _setting(name, text, where) for name, (text, where) in texts.items()}
+    rows = []
+    for where, fields in lines:
         values = [_number(name, item, where) for name, item in zip(COLUMNS, fields)]
         if values[0] != len(rows):
             raise TermsFileError(f"{where}: code {fields[0]} where code {len(rows)} was expected")
         rows.append(values)
 
-    if header is None:
-        raise TermsFileError(f"{path}: no column line")
     if len(rows) != CODES:
         raise TermsFileError(f"{path}: {len(rows)} codes, expected {CODES}")
     missing = [name for name in SETTINGS if name not in settings]
