@@ -30,7 +30,7 @@ ROWS = [
     ("TC after trim, mismatch samples", "-40 to 105 C, 20 samples a corner", "ppm/C", "extracted",
      "row:tc_trimmed", 1),
     ("Curvature at the trim code", "-40 to 105 C", "uV/C2", "extracted", "log:trim.curvature_uv_per_c2", 2),
-    ("Error of the part's estimated curvature", "at the trim code, plain corners and 20 samples a corner",
+    ("Error of the part's estimated curvature", "at the trim code, 20 samples a corner",
      "uV/C2", "extracted", "row:curvature_estimate", 3),
     ("Trim code, centred", "vertex at 32.5 C, on the part's own curvature", "code", "extracted",
      "log:trim.code_centred", 0),

@@ -48,7 +48,7 @@ layout/rules.py measures two of the kit's rules on the built GDS, in addition to
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit 042ac10 (`make run`, then `make test`); the run of commit 1576a31, before the cheaper code scan, gave the same figures to the digits given here. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics. "Model" means the Verilog-A model against that same netlist.
+The figures come from one run of `.ci/run` on a clean clone of commit 9ac5dbe (`make run`, then `make test`); the runs of commits 042ac10 and c61d73c, before the part's own curvature estimate, gave the same figures to the digits given here for every row but the centred trim's, and the run of commit 1576a31, before the cheaper code scan, the same again. The corners are tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C) and ff_hot (3.6 V, 105 C). Worst values are given. "Extracted" means that the core was simulated from its extracted netlist, with vref_start and vref_buf as schematics. "Model" means the Verilog-A model against that same netlist.
 
 | Row | Limit | Result | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -66,13 +66,15 @@ The figures come from one run of `.ci/run` on a clean clone of commit 042ac10 (`
 | model_agreement, codes 0, zero slope and 63 | at most 3 mV | 1.12 mV | ss_cold | model | met |
 | zero_slope_code (the project's own) | 16 to 22 | 19 | every corner | model fit | met |
 | supply_slope, largest local slope from 2.7 to 3.6 V (the project's own) | at most 5 mV/V | 2.58 mV/V | ss_cold | extracted | met |
-| tc_centred, centred trim, 20 samples at each corner (the project's own) | at most 60 ppm/C | 44.2 ppm/C | ss_cold sample 13 | extracted | met |
+| tc_centred, centred trim on the part's own curvature, 20 samples at each corner (the project's own) | at most 60 ppm/C | 38.6 ppm/C | ss_cold sample 9 | extracted | met |
+| curvature_estimate, error of the part's estimated curvature, 20 samples at each corner (the project's own) | at most 0.3 uV/C2 | 0.092 uV/C2 | ss_cold sample 11 | extracted | met |
 | tc_trimmed_stretch (stretch) | at most 60 ppm/C | 68.9 ppm/C | ss_cold sample 11 | extracted | missed on 7 of 63 |
 | line_regulation_stretch (stretch) | at most 10 mV/V | 1.37 mV/V | ss_cold | extracted | met |
 | curvature_trimmed (stretch, the project's own) | within 0.4 uV/C2 | -0.91 uV/C2 | ss_cold sample 16 | extracted | missed on 45 of 63 |
-| tc_centred_stretch (stretch, the project's own) | at most 40 ppm/C | 44.2 ppm/C | ss_cold sample 13 | extracted | missed on 4 of 63 |
+| tc_centred_stretch (stretch, the project's own) | at most 40 ppm/C | 38.6 ppm/C | ss_cold sample 9 | extracted | met |
+| curvature_estimate_stretch (stretch, the project's own) | at most 0.1 uV/C2 | 0.092 uV/C2 | ss_cold sample 11 | extracted | met |
 
-At tt the trim picks code 19, where VREF is 1.0585 V at 27 C, the quadratic term left at that code is -0.59 uV/C2 and the slope step to the neighbouring codes is 0.029 mV/C. The centred trim picks code 17 at tt. I_u is 135 nA at tt and 27 C. Over the 63 trim runs the least-slope trim gives 14.2 to 68.9 ppm/C and the centred trim 16.7 to 44.2 ppm/C. Three planted faults are each caught. Cutting the start-up injector fails startup_fast_ramp at every corner. Exchanging the K array's pins d4 and d5 on its instance in vref_core, which the layout script draws alike so that LVS still matches, moves the zero-slope code and fails zero_slope_code. Exchanging the drains of an M1 finger and a diode finger in the layout script fails LVS in the vref_core configuration.
+At tt the trim picks code 19, where VREF is 1.0585 V at 27 C, the quadratic term left at that code is -0.59 uV/C2 and the slope step to the neighbouring codes is 0.029 mV/C. The centred trim picks code 18 at tt, where the part's estimated quadratic term is -0.596 uV/C2 against -0.593 measured. I_u is 135 nA at tt and 27 C. Over the 63 trim runs the least-slope trim gives 14.2 to 68.9 ppm/C and the centred trim 9.9 to 38.6 ppm/C (16.7 to 44.2 ppm/C when it centred on the typical table). Three planted faults are each caught. Cutting the start-up injector fails startup_fast_ramp at every corner. Exchanging the K array's pins d4 and d5 on its instance in vref_core, which the layout script draws alike so that LVS still matches, moves the zero-slope code and fails zero_slope_code. Exchanging the drains of an M1 finger and a diode finger in the layout script fails LVS in the vref_core configuration.
 
 The local slope of VREF against the supply is 2.1 to 2.6 mV/V at worst over the three corners, against 8.3 to 9.7 mV/V near 3.6 V before M2 of the generator had its cascode. M2's drain had followed the supply, and its barrier lowering and impact ionisation, amplified by the generator's loop, raised I_u with the supply (design failures note, "Supply slope rising to 9 mV/V near 3.6 V"). The cascode and one unit less in each M1 device also lowered the bias exponent, which took the quadratic term at the trim code from -0.97 to -0.59 uV/C2 at tt.
 
@@ -102,7 +104,7 @@ The typical table centres slow and fast parts badly: at the least-slope code the
 
 Two temperatures cannot tell the bias current's temperature exponent from its bend, so the estimate is a regression on this generator's exponent, not a measurement of curvature (design review note, finding F1). Its coefficients, vref/curvature_fit.csv, are fitted by `make estimate` on the trim bench's 63 runs at seed 17, so that CI's runs, at signoff's default seed, judge it out of sample. The file stores each feature's range over those runs and the range of the term, each widened by half its span on both sides. It must be fitted again whenever the core changes; until it is, the mode centred-typical, on a terms table written again by `make terms`, is the one to fall back on. A part outside a range, or without a zero-slope code (a stuck bit), keeps its least-slope code, is flagged in the report and is predicted with the typical term; the rest of the file is still trimmed. A missing, garbled or non-finite coefficients file is refused with one line and exit status 2.
 
-The trim bench prints the estimate and its error against the quadratic term of its own temperature sweep at the least-slope code, held by the project's rows curvature_estimate (0.3 uV/C2, which still catches a stale file, a sign slip or a factor of 2) and curvature_estimate_stretch (0.1 uV/C2). In the fit the error is 0.036 uV/C2 rms and 0.070 at worst. Over the 63 runs of `signoff sim signoff/vref.toml trim` at the default seed on the tree of commit 7740700 it is 0.092 uV/C2 at worst (ss_cold sample 11) and no part is flagged.
+The trim bench prints the estimate and its error against the quadratic term of its own temperature sweep at the least-slope code, held by the project's rows curvature_estimate (0.3 uV/C2, which still catches a stale file, a sign slip or a factor of 2) and curvature_estimate_stretch (0.1 uV/C2). In the fit the error is 0.036 uV/C2 rms and 0.070 at worst. Over the 63 runs of `signoff sim signoff/vref.toml trim` at the default seed on the tree of commit 7740700 it is 0.092 uV/C2 at worst (ss_cold sample 11) and no part is flagged, and the CI run of commit 9ac5dbe gave the same.
 
 | Trim, same 63 runs | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -158,7 +160,7 @@ The project needs `signoff`, the sign-off command of this machine. `make test` r
 
 `make run` draws the core if it is missing, runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the largest local supply slope, the residual curvature at the chosen code, its slope step to the neighbouring codes, the part's estimated quadratic term with its error, and the centred code with its box TC. `make estimate` fits the estimate's coefficients again (about 7 minutes on 8 cores) and `make estimate-floor` runs the test floor's moves of the estimate; neither runs in CI. Every make target draws the core first when it is missing or older than the cells or the layout script. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 042ac10 with an empty HOME exited 0 after 625 s (10 min 25 s) on 8 cores (the vref.toml spec check 471 s, its faults 97 s), with SIGNOFF PASS on both configurations and 235 Python tests passed. It gave the figures above. The run of commit e735d3a, whose trim deck differs from it in comments only, exited 0 after 633 s (spec check 484 s, faults 88 s) with the same figures, and the last run, of commit c61d73c (a test and the cost script changed), exited 0 after 684 s (spec check 525 s, faults 96 s) with the same figures. The run of commit 1576a31, with the old code scan, took 22 min 11 s (spec check 1115 s, faults 134 s). Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 042ac10 with an empty HOME exited 0 after 625 s (10 min 25 s) on 8 cores (the vref.toml spec check 471 s, its faults 97 s), with SIGNOFF PASS on both configurations and 235 Python tests passed. It gave the figures above. The run of commit e735d3a, whose trim deck differs from it in comments only, exited 0 after 633 s (spec check 484 s, faults 88 s) with the same figures, and the run of commit c61d73c (a test and the cost script changed) exited 0 after 684 s (spec check 525 s, faults 96 s) with the same figures. The last run, of commit 9ac5dbe with the part's own curvature estimate, exited 0 after 627 s (spec check 477 s, faults 90 s) with SIGNOFF PASS on both configurations and 267 Python tests passed; it gave the figures of the results table. The run of commit 1576a31, with the old code scan, took 22 min 11 s (spec check 1115 s, faults 134 s). Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
 ## Layout of the repository
 
