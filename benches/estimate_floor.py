@@ -18,9 +18,9 @@ sys.path.insert(0, str(ROOT))
 
 from vref import curvature, sweep  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
-from vref.measure import MeasureError, pick_centred_code, pick_code  # noqa: E402
+from vref.measure import MeasureError, pick_code  # noqa: E402
 from vref.spice import SpiceOutputError  # noqa: E402
-from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS  # noqa: E402
+from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS, trim_part  # noqa: E402
 
 INSERTION_C = {"cold_25": 25.0, "cold_29": 29.0, "hot_104": 104.0, "hot_106": 106.0}
 SUPPLY_V = {"supply_low": -0.3, "supply_high": 0.3}
@@ -47,7 +47,7 @@ def main():
     points = list(dict.fromkeys(point for pair in readings.values() for point in pair))
 
     try:
-        tc2 = read_terms(DEFAULT_TERMS).tc2
+        terms = read_terms(DEFAULT_TERMS)
         coefficients = curvature.read_coefficients(DEFAULT_COEFFICIENTS)
         sweep.write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
                          points=points, trim=False)
@@ -65,22 +65,20 @@ def main():
         figures, moves = {}, {}
         for name, (cold, hot) in readings.items():
             v27, v105 = vref[points.index(cold)], vref[points.index(hot)]
-            estimate = curvature.estimate(v27, v105, coefficients)
             least = pick_code(v27, v105)
-            if estimate.flag:
-                print(f"{name}: flagged, {estimate.flag}")
-                centred = least
-            else:
-                centred = pick_centred_code(v27, v105, curvature.own_terms(tc2, least, estimate.term_uv))
+            result = trim_part(v27, v105, terms, coefficients, "centred")
+            if result.flag:
+                print(f"{name}: flagged, {result.flag}")
+            centred = result.code
             print(f"{name}: cold {cold[1]:g} C at {cold[0]:g} V, hot {hot[1]:g} C at {hot[0]:g} V: "
-                  f"estimate {estimate.term_uv:.4f} uV/C2, least-slope code {least}, centred code {centred}")
+                  f"estimate {result.estimate_uv:.4f} uV/C2, least-slope code {least}, centred code {centred}")
             if name == "nominal":
-                nominal = estimate.term_uv
+                nominal = result.estimate_uv
                 figures["estimate_uv_per_c2"] = f"{nominal:.6g}"
                 figures["code"] = f"{least}"
                 figures["code_centred"] = f"{centred}"
             else:
-                moves[name] = estimate.term_uv - nominal
+                moves[name] = result.estimate_uv - nominal
                 figures[f"move_{name}_uv_per_c2"] = f"{moves[name]:.6g}"
                 figures[f"code_centred_{name}"] = f"{centred}"
         largest = max(abs(move) for move in moves.values())

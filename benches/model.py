@@ -30,7 +30,7 @@ def fit_points(vdd):
 
 def code_value(code):
     """Value of the code source that puts the code on the pins."""
-    return sweep.CODE_VALUES[[sweep.gray(index) for index in range(sweep.CODES)].index(code)]
+    return sweep.ROWS_BY_CODE[code]
 
 
 # TRANSISTORS

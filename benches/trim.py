@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vref import curvature, sweep  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
-from vref.measure import (MeasureError, box_tc_ppm, curvature_uv_per_c2, pick_centred_code,  # noqa: E402
-                          slope_step_mv_per_c, supply_slope_mv_per_v, trim)
+from vref.measure import (MeasureError, box_tc_ppm, curvature_uv_per_c2, slope_step_mv_per_c,  # noqa: E402
+                          supply_slope_mv_per_v, trim)
 from vref.spice import SpiceOutputError, read_measures  # noqa: E402
-from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS, write_part  # noqa: E402
+from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS, trim_part, write_part  # noqa: E402
 
 # ngspice echoes the estimate to six significant digits
 ESTIMATE_AGREEMENT_UV = 1e-4
@@ -24,7 +24,7 @@ def printed_code(log_text, name):
     return int(values[0])
 
 
-def evaluate(folder, log_text, vdd, tc2, coefficients):
+def evaluate(folder, log_text, vdd, terms, coefficients):
     """Figures of one trim run, or None when a point left the window."""
     code = printed_code(log_text, "picked_code")
     centred_code = printed_code(log_text, "code_centred")
@@ -63,24 +63,21 @@ def evaluate(folder, log_text, vdd, tc2, coefficients):
     if result.code != code:
         raise sweep.SweepError(f"ngspice swept code {code}, but the scan gives code {result.code}")
     # The centred pick on the part's own estimated term, or its least-slope code when flagged
-    estimate = curvature.estimate(v27, v105, coefficients)
-    if estimate.flag:
-        print(f"centred trim falls back to the least-slope code: {estimate.flag}")
-        scan_centred = code
-    else:
-        scan_centred = pick_centred_code(v27, v105, curvature.own_terms(tc2, code, estimate.term_uv))
-    if centred_own != (0 if estimate.flag else 1):
+    centred_pick = trim_part(v27, v105, terms, coefficients, "centred")
+    if centred_pick.flag:
+        print(f"centred trim falls back to the least-slope code: {centred_pick.flag}")
+    if centred_own != (0 if centred_pick.flag else 1):
         raise sweep.SweepError(f"ngspice printed centred_own = {centred_own}, but the scan gives "
-                               f"{'a flagged' if estimate.flag else 'an unflagged'} estimate")
-    if scan_centred != centred_code:
+                               f"{'a flagged' if centred_pick.flag else 'an unflagged'} estimate")
+    if centred_pick.code != centred_code:
         raise sweep.SweepError(f"ngspice swept centred code {centred_code}, but the scan gives "
-                               f"code {scan_centred}")
-    if not np.isfinite(estimate.term_uv):
+                               f"code {centred_pick.code}")
+    if not np.isfinite(centred_pick.estimate_uv):
         raise MeasureError("the scan has no zero-slope code, so the part's term has no estimate")
     printed = read_measures(log_text, require=["curvature_estimate"], repeats=True)["curvature_estimate"]
-    if len(printed) != 1 or not abs(printed[0] - estimate.term_uv) <= ESTIMATE_AGREEMENT_UV:
+    if len(printed) != 1 or not abs(printed[0] - centred_pick.estimate_uv) <= ESTIMATE_AGREEMENT_UV:
         raise sweep.SweepError(f"ngspice printed the estimate {printed}, but the scan gives "
-                               f"{estimate.term_uv:.6g} uV/C2")
+                               f"{centred_pick.estimate_uv:.6g} uV/C2")
     centred_tc = box_tc_ppm(centred["sweep"], centred["vref"], v_nominal=float(v27[centred_code]))
     measured = curvature_uv_per_c2(temps["sweep"], temps["vref"])
     return {
@@ -90,8 +87,8 @@ def evaluate(folder, log_text, vdd, tc2, coefficients):
         "code": f"{code}",
         "vref27_v": f"{v27[code]:.6g}",
         "curvature_uv_per_c2": f"{measured:.6g}",
-        "curvature_estimate_uv_per_c2": f"{estimate.term_uv:.6g}",
-        "curvature_estimate_error_uv_per_c2": f"{abs(estimate.term_uv - measured):.6g}",
+        "curvature_estimate_uv_per_c2": f"{centred_pick.estimate_uv:.6g}",
+        "curvature_estimate_error_uv_per_c2": f"{abs(centred_pick.estimate_uv - measured):.6g}",
         "centred_own": f"{centred_own}",
         "step_mv_per_c": f"{slope_step_mv_per_c(v27, v105, code):.6g}",
         "code_centred": f"{centred_code}",
@@ -105,14 +102,14 @@ def main():
     deck = folder / "trim.sp"
 
     try:
-        tc2 = read_terms(DEFAULT_TERMS).tc2
+        terms = read_terms(DEFAULT_TERMS)
         coefficients = curvature.read_coefficients(DEFAULT_COEFFICIENTS)
-        sweep.write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, tc2=tc2,
+        sweep.write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, tc2=terms.tc2,
                          coefficients=coefficients)
         log_text, seconds = sweep.run(deck)
         print(f"ngspice took {seconds:.1f} CPU seconds, {sweep.restarts(log_text)} operating "
               f"points found from zero, log in {deck.with_suffix('.log')}")
-        figures = evaluate(folder, log_text, vdd, tc2, coefficients)
+        figures = evaluate(folder, log_text, vdd, terms, coefficients)
     except (sweep.SweepError, MeasureError, SpiceOutputError, TermsFileError,
             curvature.CoefficientsFileError) as error:
         print(f"trim failed: {error}")

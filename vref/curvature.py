@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from .fit import read_noted_csv
-from .measure import MeasureError, slope_mv_per_c
+from .measure import MeasureError, _scans, slope_mv_per_c
 from .spice import SpiceOutputError, finite_number, read_measures
 
 FEATURES = ("chord_ratio", "zero_code", "mid_share")
@@ -69,13 +69,7 @@ class Estimate:
 # FEATURES
 
 def chord_slopes(v27, v105):
-    v27 = np.asarray(v27, dtype=float)
-    v105 = np.asarray(v105, dtype=float)
-    if v27.ndim != 1 or v27.shape != v105.shape or v27.size < 2:
-        raise MeasureError(f"code scans have shapes {v27.shape} and {v105.shape}")
-    if not (np.all(np.isfinite(v27)) and np.all(np.isfinite(v105))):
-        raise MeasureError("code scan contains NaN or infinity")
-    return slope_mv_per_c(v27, v105)
+    return slope_mv_per_c(*_scans(v27, v105))
 
 
 def zero_code(slopes):

@@ -87,6 +87,8 @@ def edge_levels(index):
 # the sweep moves in whole steps, so that it lands on every code exactly.
 CODE_VALUES = [0] + list(accumulate(len(edge_levels(index)) + 1 for index in range(CODES - 1)))
 SCAN_POINTS = CODE_VALUES[-1] + 1
+# the sweep value of each code in natural order
+ROWS_BY_CODE = [CODE_VALUES[index] for index in sorted(range(CODES), key=gray)]
 
 # TRIM SEARCH
 SCAN_TEMPS = (27.0, 105.0)
@@ -259,7 +261,6 @@ def trim_control(vdd):
 def estimate_control(coefficients):
     """Estimate the part's quadratic term at its least-slope code from its scan,
     as vref.curvature.estimate does, and flag a part that it cannot be trusted on."""
-    rows_by_code = [CODE_VALUES[index] for index in sorted(range(CODES), key=gray)]
     weights = dict(zip(FEATURES, coefficients.weights))
     low = dict(zip(FEATURES, coefficients.low))
     high = dict(zip(FEATURES, coefficients.high))
@@ -269,7 +270,7 @@ def estimate_control(coefficients):
         "* THE PART'S OWN CURVATURE",
         "* A regression on this generator's exponent (vref/curvature.py), from the",
         "* shape of the chord slope across the codes: chord_ratio, zero_code, mid_share.",
-        f"compose rows_by_code values {' '.join(str(row) for row in rows_by_code)}",
+        f"compose rows_by_code values {' '.join(str(row) for row in ROWS_BY_CODE)}",
         "let chord_low = {$scan1}.vref_scan[rows_by_code[0]] - {$scan0}.vref_scan[rows_by_code[0]]",
         f"let chord_mid = {{$scan1}}.vref_scan[rows_by_code[{MID_CODE}]] - "
         f"{{$scan0}}.vref_scan[rows_by_code[{MID_CODE}]]",
@@ -279,12 +280,13 @@ def estimate_control(coefficients):
         "let mid_share = chord_mid / (chord_high - chord_low)",
         "let zero_code = -1",
         "let walk = 0",
+        "let lower = chord_low",
         f"while walk < {CODES - 1}",
-        "  let lower = {$scan1}.vref_scan[rows_by_code[walk]] - {$scan0}.vref_scan[rows_by_code[walk]]",
         "  let upper = {$scan1}.vref_scan[rows_by_code[walk + 1]] - {$scan0}.vref_scan[rows_by_code[walk + 1]]",
         "  if (zero_code < 0) & (lower <= 0) & (upper > 0)",
         "    let zero_code = walk + lower / (lower - upper)",
         "  end",
+        "  let lower = upper",
         "  let walk = walk + 1",
         "end",
         f"let estimate = ({coefficients.constant:.10g})"

@@ -118,6 +118,7 @@ class PartResult:
     own: bool  # the part's own estimated term, or the typical table's
     tc_ppm: float
     flag: str  # why the part's own estimate is not used, '' when it is
+    estimate_uv: float  # the part's estimated term at its least-slope code, NaN without a zero-slope code
 
 
 def trim_part(v27, v105, terms, coefficients, mode="least-slope"):
@@ -143,7 +144,7 @@ def trim_part(v27, v105, terms, coefficients, mode="least-slope"):
     slope = float(slope_mv_per_c(v27[code], v105[code]))
     tc = predicted_box_tc_ppm(v27[code], v105[code], tc2[code])
     return PartResult(part="", code=code, slope_mv_per_c=slope, term_uv=float(tc2[code] * 1e6), own=own,
-                      tc_ppm=tc, flag=estimate.flag)
+                      tc_ppm=tc, flag=estimate.flag, estimate_uv=estimate.term_uv)
 
 
 def trim_parts(parts, terms, coefficients, path, mode="least-slope"):
