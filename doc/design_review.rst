@@ -185,7 +185,7 @@ The third review took the plan as it stood once the brief was built (commit a975
 Fifth review
 ------------
 
-The fifth review read the plan's centred mode on the part's own curvature, the work item and the trim code before the estimate was built (VREF plan design review, section "Fifth round: the part's own curvature estimate"). One reviewer fitted three feature sets to 21 trim runs at tt, without running a simulation. The figures in the failing cases are the reviewer's. The fourth round's findings (E1 to E5) concern the curvature correction and are entered here with it. Unless a figure names another run, the covering figures come from the 63 runs of ``signoff sim signoff/vref.toml trim`` at signoff's default seed, CI's draw, on the tree of commit 7740700.
+The fifth review read the plan's centred mode on the part's own curvature, the work item and the trim code before the estimate was built (VREF plan design review, section "Fifth round: the part's own curvature estimate"). One reviewer fitted three feature sets to 21 trim runs at tt, without running a simulation. The figures in the failing cases are the reviewer's. The fourth round's findings (E1 to E5) concern the curvature correction and are entered here with it. Unless a figure names another run, the covering figures come from the 63 runs of ``signoff sim signoff/vref.toml trim`` at signoff's default seed, CI's draw, on the tree of commit 7740700, with the core extracted and vref_start and vref_buf as schematics.
 
 .. list-table::
    :header-rows: 1

@@ -105,6 +105,6 @@ Fix: M2 has a 4-unit cascode with its gate on g2, which holds M2's drain near 0.
 Centred trim on the typical curvature
 -------------------------------------
 
-The centred trim first read each code's quadratic term from the typical terms table, since the test floor does not know a part's corner. At the least-slope code the table gives -0.63 uV/C2 (code 19, a fit through -40, 27 and 105 C), while the parts' own terms (from their temperature sweeps) were -0.42 to -0.69 uV/C2 over the tt runs, -0.65 to -0.91 over the ss_cold ones and -0.14 to -0.44 over the ff_hot ones in the run of .ci/run on a clean clone of commit c61d73c. The chord target 67 c was then too steep for fast parts and too shallow for slow ones, so their vertices landed off 32.5 C. The centred TC was 16.7 to 37.3 ppm/C at ff_hot and 28.7 to 44.2 ppm/C at ss_cold, and tc_centred_stretch (40 ppm/C) was missed on 4 of the 63 runs. The production trim predicted each part's box TC with the same typical term, 1.3 to 18.5 ppm/C under the simulated TC at ss_cold and 14.1 to 34.7 ppm/C over it at ff_hot, and named a tt part at 55.5 ppm/C as the worst, where the worst simulated part was at ss_cold, 68.9 ppm/C.
+The centred trim first read each code's quadratic term from the typical terms table, since the test floor does not know a part's corner. At the least-slope code the table gives -0.63 uV/C2 (code 19, a fit through -40, 27 and 105 C), while the parts' own terms (from their temperature sweeps) were -0.42 to -0.69 uV/C2 over the tt runs, -0.65 to -0.91 over the ss_cold ones and -0.14 to -0.44 over the ff_hot ones in the run of .ci/run on a clean clone of commit c61d73c (extracted core). The chord target 67 c was then too steep for fast parts and too shallow for slow ones, so their vertices landed off 32.5 C. The centred TC was 16.7 to 37.3 ppm/C at ff_hot and 28.7 to 44.2 ppm/C at ss_cold, and tc_centred_stretch (40 ppm/C) was missed on 4 of the 63 runs. The production trim predicted each part's box TC with the same typical term, 1.3 to 18.5 ppm/C under the simulated TC at ss_cold and 14.1 to 34.7 ppm/C over it at ff_hot, and named a tt part at 55.5 ppm/C as the worst, where the worst simulated part was at ss_cold, 68.9 ppm/C.
 
-Fix: the centred mode reads the part's own term, estimated from the shape of its chord slope across codes by coefficients fitted on trim runs of another seed (vref/curvature.py, ``make estimate``), and the production trim predicts with it in every mode. Over the 63 trim runs at signoff's default seed on the tree of commit 7740700, which are the same scans, the centred TC is 9.9 to 21.4 ppm/C at ff_hot and 28.7 to 38.6 ppm/C at ss_cold, and tc_centred_stretch is met on every run. The prediction lies within -7.3 to +5.3 ppm/C of the simulated TC over both modes. Centring on the typical table stays as the mode centred-typical.
+Fix: the centred mode reads the part's own term, estimated from the shape of its chord slope across codes by coefficients fitted on trim runs of another seed (vref/curvature.py, ``make estimate``), and the production trim predicts with it in every mode. Over the 63 trim runs at signoff's default seed on the tree of commit 7740700 (extracted core), which are the same scans, the centred TC is 9.9 to 21.4 ppm/C at ff_hot and 28.7 to 38.6 ppm/C at ss_cold, and tc_centred_stretch is met on every run. The prediction lies within -7.3 to +5.3 ppm/C of the simulated TC over both modes. Centring on the typical table stays as the mode centred-typical.

@@ -104,7 +104,7 @@ The typical table centres slow and fast parts badly: at the least-slope code the
 
 Two temperatures cannot tell the bias current's temperature exponent from its bend, so the estimate is a regression on this generator's exponent, not a measurement of curvature (design review note, finding F1). Its coefficients, vref/curvature_fit.csv, are fitted by `make estimate` on the trim bench's 63 runs at seed 17, so that CI's runs, at signoff's default seed, judge it out of sample. The file stores each feature's range over those runs and the range of the term, each widened by half its span on both sides. It must be fitted again whenever the core changes; until it is, the mode centred-typical, on a terms table written again by `make terms`, is the one to fall back on. A part outside a range, or without a zero-slope code (a stuck bit), keeps its least-slope code, is flagged in the report and is predicted with the typical term; the rest of the file is still trimmed. A missing, garbled or non-finite coefficients file is refused with one line and exit status 2.
 
-The trim bench prints the estimate and its error against the quadratic term of its own temperature sweep at the least-slope code, held by the project's rows curvature_estimate (0.3 uV/C2, which still catches a stale file, a sign slip or a factor of 2) and curvature_estimate_stretch (0.1 uV/C2). In the fit the error is 0.036 uV/C2 rms and 0.070 at worst. Over the 63 runs of `signoff sim signoff/vref.toml trim` at the default seed on the tree of commit 7740700 it is 0.092 uV/C2 at worst (ss_cold sample 11) and no part is flagged, and the CI run of commit 9ac5dbe gave the same.
+The trim bench prints the estimate and its error against the quadratic term of its own temperature sweep at the least-slope code, held by the project's rows curvature_estimate (0.3 uV/C2, which still catches a stale file, a sign slip or a factor of 2) and curvature_estimate_stretch (0.1 uV/C2). In the fit the error is 0.036 uV/C2 rms and 0.070 at worst. Over the 63 runs of `signoff sim signoff/vref.toml trim` at the default seed on the tree of commit 7740700 (extracted core, vref_start and vref_buf as schematics, as in every figure of this section) it is 0.092 uV/C2 at worst (ss_cold sample 11) and no part is flagged, and the CI run of commit 9ac5dbe gave the same.
 
 | Trim, same 63 runs | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -116,7 +116,7 @@ Centring on the part's own term brings the worst centred TC from 44.2 to 38.6 pp
 
 The production trim predicts each part's box TC with its own term in every mode. On the same 63 runs its prediction lies within -6.4 to +5.3 ppm/C of the simulated TC for the least-slope code and -7.3 to +3.6 ppm/C for the centred code, and it names ss_cold sample 20 at 68.88 ppm/C as the worst least-slope part where the bench's worst is sample 11 at 68.89. With the typical term the prediction was 1.3 to 18.5 ppm/C low at ss_cold and 14.1 to 34.7 ppm/C high at ff_hot, and it named a tt part at 55.5 ppm/C as the worst.
 
-The test floor's errors move the estimate little (design review note, finding F3). The bench estimate_floor (`make estimate-floor`) scans each corner's plain part at 27 and 105 C, then with the cold insertion at 25 and 29 C, the hot one at 104 and 106 C and the supply 0.3 V either side of the corner's, and reads each pair as if it had been taken at 27 and 105 C at the corner's supply. The budget is 0.05 uV/C2 for each move, a sixth of the error row. On the tree of commit 7740700:
+The test floor's errors move the estimate little (design review note, finding F3). The bench estimate_floor (`make estimate-floor`) scans each corner's plain part at 27 and 105 C, then with the cold insertion at 25 and 29 C, the hot one at 104 and 106 C and the supply 0.3 V either side of the corner's, and reads each pair as if it had been taken at 27 and 105 C at the corner's supply. The budget is 0.05 uV/C2 for each move, a sixth of the error row. On the tree of commit 7740700, extracted core:
 
 | Move of the estimate, uV/C2 | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -125,7 +125,7 @@ The part's own term is estimated from its scan: a linear function, with the coef
 
 For each part the tool prints the code, its measured slope, the quadratic term that it predicts with (the part's own, or the typical one for a flagged part) and the box TC from -40 to 105 C predicted with it. It then lists the flagged parts and ends with the worst part. A file with a missing column, a code outside 0 to 63, a repeated or missing code, an empty or non-numeric value, or a last line cut short, and a missing or garbled terms table or coefficients file, are refused with one line naming the file and line, exit status 2, and no other output.
 
-For example, on six parts recorded from the trim bench's runs at signoff's default seed on the tree of commit 7740700 (tests/cases/estimate_parts.csv), whose simulated least-slope TCs are 44.04, 64.20, 20.22, 43.08, 63.23 and 19.34 ppm/C in those runs:
+For example, on six parts recorded from the trim bench's runs at signoff's default seed on the tree of commit 7740700, extracted core (tests/cases/estimate_parts.csv), whose simulated least-slope TCs are 44.04, 64.20, 20.22, 43.08, 63.23 and 19.34 ppm/C in those runs:
 
 ```
 part              code  slope_mv_per_c  term_uv_per_c2  term     tc_ppm
