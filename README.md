@@ -160,7 +160,7 @@ The project needs `signoff`, the sign-off command of this machine. `make test` r
 
 `make run` draws the core if it is missing, runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the largest local supply slope, the residual curvature at the chosen code, its slope step to the neighbouring codes, the part's estimated quadratic term with its error, and the centred code with its box TC. `make estimate` fits the estimate's coefficients again (about 7 minutes on 8 cores) and `make estimate-floor` runs the test floor's moves of the estimate; neither runs in CI. Every make target draws the core first when it is missing or older than the cells or the layout script. `make crossings` runs the crossing corners of benches/crossings.toml, outside CI.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 042ac10 with an empty HOME exited 0 after 625 s (10 min 25 s) on 8 cores (the vref.toml spec check 471 s, its faults 97 s), with SIGNOFF PASS on both configurations and 235 Python tests passed. It gave the figures above. The run of commit e735d3a, whose trim deck differs from it in comments only, exited 0 after 633 s (spec check 484 s, faults 88 s) with the same figures, and the run of commit c61d73c (a test and the cost script changed) exited 0 after 684 s (spec check 525 s, faults 96 s) with the same figures. The last run, of commit 9ac5dbe with the part's own curvature estimate, exited 0 after 627 s (spec check 477 s, faults 90 s) with SIGNOFF PASS on both configurations and 267 Python tests passed; it gave the figures of the results table. The run of commit 1576a31, with the old code scan, took 22 min 11 s (spec check 1115 s, faults 134 s). Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit 042ac10 with an empty HOME exited 0 after 625 s (10 min 25 s) on 8 cores (the vref.toml spec check 471 s, its faults 97 s), with SIGNOFF PASS on both configurations and 235 Python tests passed. It gave the figures above. The run of commit e735d3a, whose trim deck differs from it in comments only, exited 0 after 633 s (spec check 484 s, faults 88 s) with the same figures, and the run of commit c61d73c (a test and the cost script changed) exited 0 after 684 s (spec check 525 s, faults 96 s) with the same figures. The run of commit 9ac5dbe, with the part's own curvature estimate, exited 0 after 627 s (spec check 477 s, faults 90 s) with SIGNOFF PASS on both configurations and 267 Python tests passed; it gave the figures of the results table. The last run, of commit 2b2400f (the benches' centred pick moved into vref.trim, and documents), exited 0 after 670 s (spec check 511 s, faults 97 s), SIGNOFF PASS on both configurations, 267 Python tests passed and the same figures. The run of commit 1576a31, with the old code scan, took 22 min 11 s (spec check 1115 s, faults 134 s). Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
 ## Layout of the repository
 
