@@ -73,27 +73,27 @@ Review of the first cut
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - F1
+   * - B1
      - The trimmed TC missed 150 ppm/C on 9 of 60 samples, and the first analysis blamed the bend of I_u. The quadratic term is -1.64, -1.67 and -1.72 uV/C2 at codes 0, 14 and 63 (the run named in the design failures note, section "TC after trim above 150 ppm/C on some samples"), so it is the diode's V_T0 curvature at a constant inversion level.
      - high
      - The design failures note was corrected. The generator was resized so that I_u rises less than I_SQ when cold, which takes the quadratic term at the trim code to -0.97 uV/C2 at tt.
      - The slope bench prints the quadratic term at codes 0 and 63 and the trim bench at the picked code, held by the stretch row curvature_trimmed. tc_trimmed row, 93.7 ppm/C worst over 60 samples.
-   * - F2
+   * - B2
      - The trim picks by the 27 to 105 C chord, so quantisation alone spanned 123 to 150 ppm/C at the first cut's curvature.
      - medium
      - The zero-slope code moved from 14 to 19, where the slope step is 0.027 to 0.030 mV/C, within 0.035 mV/C.
      - step_mv_per_c printed by the trim bench at every corner and sample.
-   * - F3
+   * - B3
      - Output sigma was 7.52 mV against 8 mV, and 30 samples estimate a sigma only to about 13 %.
      - medium
      - The PMOS unit became W 1 um, L 16 um, XP3 became 4 units, M1 4 by 16 units and M4 4 by 2 units.
      - output_sigma row, 2.85 mV.
-   * - F4
+   * - B4
      - After a 10 us ramp, I_u overshoots as the injector fires and VREF creeps back, leaving 0.48 % at 60 us.
      - medium
      - The slow pole was the g2 line charged by one unit. The 4-unit M3 branch into a 6-unit stack settles it within microseconds.
      - startup_fast_ramp, 0.295 % worst.
-   * - F5
+   * - B5
      - The trim bench parsed the netlist to hold every node, which an extracted netlist with other net names would break.
      - medium
      - The bench is DC sweeps that carry their solution and name no net inside the core.
