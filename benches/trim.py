@@ -10,8 +10,9 @@ from vref import curvature, sweep  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
 from vref.measure import (MeasureError, box_tc_ppm, curvature_uv_per_c2, slope_step_mv_per_c,  # noqa: E402
                           supply_slope_mv_per_v, trim)
+from vref.parts import write_part  # noqa: E402
 from vref.spice import SpiceOutputError, read_measures  # noqa: E402
-from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS, trim_part, write_part  # noqa: E402
+from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS, trim_part  # noqa: E402
 
 # ngspice echoes the estimate to six significant digits
 ESTIMATE_AGREEMENT_UV = 1e-4

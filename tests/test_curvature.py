@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vref import curvature, sweep, trim
+from vref import curvature, parts, sweep, trim
 
 CASES = Path(__file__).parent / "cases"
 FIXTURE = CASES / "estimate_fixture.csv"
@@ -124,8 +124,8 @@ def test_committed_file_says_what_it_is():
 @pytest.mark.parametrize("part", ["tt", "ss_cold", "ff_hot", "tt_sample_1", "ss_cold_sample_1", "ff_hot_sample_1"])
 def test_recorded_parts_within_tolerance(part):
     coefficients = curvature.read_coefficients(COMMITTED)
-    forward = trim.read_parts(RECORDED)
-    backward = trim.read_parts(RECORDED_REVERSED)
+    forward = parts.read_parts(RECORDED)
+    backward = parts.read_parts(RECORDED_REVERSED)
     measured = float(measured_terms()[part]["measured_uv_per_c2"])
 
     estimate = curvature.estimate(*forward[part], coefficients)
@@ -156,9 +156,9 @@ def test_stuck_bits_fall_back(capsys):
     assert rows["tt"][4] == "own" and rows["tt_d5_low"][4] == "typical" and rows["tt_d5_high"][4] == "typical"
 
     # each stuck part keeps its least-slope code
-    parts = trim.read_parts(STUCK)
+    scans = parts.read_parts(STUCK)
     for part in ("tt_d5_low", "tt_d5_high"):
-        assert int(rows[part][1]) == trim.pick_code(*parts[part])
+        assert int(rows[part][1]) == trim.pick_code(*scans[part])
     assert lines[4].startswith("flagged tt_d5_low: chord_ratio ")
     assert lines[5].startswith("flagged tt_d5_high: no zero-slope code; its least-slope code is kept")
     assert lines[6].startswith("worst part ")
@@ -171,7 +171,7 @@ def test_nutmeg_estimate_agrees(tmp_path):
     coefficients = curvature.read_coefficients(COMMITTED)
     cases = {"hand": (hand_scan(24.25), curvature.read_coefficients(FIXTURE)),
              "hand_flagged": (hand_scan(12), curvature.read_coefficients(FIXTURE))}
-    for part, scan in trim.read_parts(RECORDED).items():
+    for part, scan in parts.read_parts(RECORDED).items():
         cases[part] = (scan, coefficients)
 
     for name, ((v27, v105), used) in cases.items():

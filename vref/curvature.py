@@ -27,6 +27,7 @@ import numpy as np
 
 from .fit import read_noted_csv
 from .measure import MeasureError, _scans, slope_mv_per_c
+from .parts import PartsFileError, read_parts
 from .spice import SpiceOutputError, finite_number, read_measures
 
 FEATURES = ("chord_ratio", "zero_code", "mid_share")
@@ -207,8 +208,6 @@ def read_run(folder):
     The bench writes the part's scan to part.csv and prints the quadratic term of
     its temperature sweep at the least-slope code as curvature_uv_per_c2.
     """
-    from .trim import PartsFileError, read_parts
-
     folder = Path(folder)
     try:
         parts = read_parts(folder / "part.csv")

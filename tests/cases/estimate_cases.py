@@ -13,8 +13,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from vref.parts import read_parts  # noqa: E402
 from vref.spice import read_measures  # noqa: E402
-from vref.trim import read_parts  # noqa: E402
 
 FOLDER = Path(__file__).parent
 PARTS = ("tt", "ss_cold", "ff_hot", "tt_sample_1", "ss_cold_sample_1", "ff_hot_sample_1")

@@ -168,7 +168,7 @@ The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI
 |---|---|
 | cells/ | the leaf cells and vref_top, SPICE |
 | benches/ | ngspice decks, the trim, model and estimate_floor command benches, the side-by-side cost script of the trim run and the crossings configuration |
-| vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit, line regulation, the model's fit, the part's own curvature estimate with its fitted coefficients, the production trim tool, the datasheet's table writer and the typical terms table |
+| vref/ | Python: the code-scan deck, ngspice output parsing, trim search, box TC, curvature fit, line regulation, the model's fit, the part's own curvature estimate with its fitted coefficients, the measured parts file's reader and writer, the production trim tool, the datasheet's table writer and the typical terms table |
 | model/ | the Verilog-A model and its generated parameter files |
 | layout/ | the KLayout script that draws vref_core, the one that renders doc/vref_core.png, and the rules script |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
