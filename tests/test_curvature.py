@@ -231,3 +231,25 @@ def test_absent_coefficients(capsys, tmp_path):
     captured = capsys.readouterr()
     assert status == 2 and captured.out == ""
     assert captured.err == f"{absent}: cannot be read (No such file or directory)\n"
+
+
+@pytest.mark.parametrize(
+    "data, reason",
+    [
+        ((CASES / "trim_coefficients_utf16.csv").read_bytes(), " line 1: not UTF-8 text (byte 0xff)"),
+        (GOOD_ROWS.replace("mid_share", "mid_sh\u00e4re").encode("cp1252"), " line 5: not UTF-8 text (byte 0xe4)"),
+        ("# from 27 \u00b0C\n".encode("utf-8")[:-3], " line 1: not UTF-8 text (byte 0xc2)"),
+    ],
+    ids=["utf16", "cp1252", "cut_character"],
+)
+def test_coefficients_not_utf8(capsys, tmp_path, data, reason):
+    path = tmp_path / "coefficients.csv"
+    path.write_bytes(data)
+    with pytest.raises(curvature.CoefficientsFileError) as refused:
+        curvature.read_coefficients(path)
+    assert str(refused.value) == f"{path}{reason}"
+
+    status = trim.main([str(RECORDED), "--coefficients", str(path)])
+    captured = capsys.readouterr()
+    assert status == 2 and captured.out == ""
+    assert captured.err == f"{path}{reason}\n"

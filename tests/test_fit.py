@@ -145,6 +145,30 @@ def test_table_refuses_missing_and_empty(tmp_path):
         fit.read_terms(tmp_path / "empty.csv")
 
 
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("trim_terms_utf16.csv", " line 1: not UTF-8 text (byte 0xff)"),
+        ("trim_terms_cp1252.csv", " line 2: not UTF-8 text (byte 0xb0)"),
+    ],
+    ids=["utf16", "cp1252"],
+)
+def test_table_refuses_other_encodings(name, reason):
+    path = ROOT / "tests" / "cases" / name
+    with pytest.raises(fit.TermsFileError) as refused:
+        fit.read_terms(path)
+    assert str(refused.value) == f"{path}{reason}"
+
+
+def test_table_refuses_a_cut_character(tmp_path):
+    # the last line ends inside the two bytes of a degree sign
+    path = tmp_path / "terms.csv"
+    path.write_bytes("# corner = tt\n# at 27 \u00b0C\n".encode("utf-8")[:-3])
+    with pytest.raises(fit.TermsFileError) as refused:
+        fit.read_terms(path)
+    assert str(refused.value) == f"{path} line 2: not UTF-8 text (byte 0xc2)"
+
+
 # VERILOG-A FILES
 
 def test_model_card_sets_every_parameter():
@@ -167,4 +191,11 @@ def test_command_refuses_a_bad_table(tmp_path, capsys):
     assert fit.main([str(tmp_path / "bad.csv"), str(tmp_path)]) == 2
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "bad.csv" in error[0]
+    assert not (tmp_path / "vref_terms.vams").exists()
+
+
+def test_command_refuses_a_utf16_table(tmp_path, capsys):
+    table = ROOT / "tests" / "cases" / "trim_terms_utf16.csv"
+    assert fit.main([str(table), str(tmp_path)]) == 2
+    assert capsys.readouterr().err == f"error: {table} line 1: not UTF-8 text (byte 0xff)\n"
     assert not (tmp_path / "vref_terms.vams").exists()

@@ -250,6 +250,8 @@ def assert_one_error(status, out, err, expected):
         ("trim_truncated_fields.csv", " line 194: 3 fields, expected 4"),
         ("trim_truncated_newline.csv", " line 194: cut short, no newline at the end"),
         ("absent.csv", ": cannot be read (No such file or directory)"),
+        ("trim_utf16.csv", " line 1: not UTF-8 text (byte 0xff)"),
+        ("trim_cp1252.csv", " line 2: not UTF-8 text (byte 0xb0)"),
     ],
 )
 def test_bad_file(capsys, name, reason):
@@ -293,3 +295,68 @@ def test_bad_terms_table(capsys, tmp_path):
     status, out, err = run(capsys, GOOD, GOOD)
     assert status == 2 and out == ""
     assert err.startswith(f"{GOOD} line 2: columns are ") and err.count("\n") == 1
+
+
+# FILES THAT ARE NOT UTF-8
+
+def test_exports_hold_the_good_files():
+    # each export is refused for its encoding alone
+    def lines(path, encoding):
+        return path.read_bytes().decode(encoding).splitlines(keepends=True)
+
+    for name, source in (("trim_utf16.csv", GOOD), ("trim_terms_utf16.csv", TERMS),
+                         ("trim_coefficients_utf16.csv", CASES / "estimate_fixture.csv")):
+        assert (CASES / name).read_bytes()[:2] == b"\xff\xfe"
+        assert lines(CASES / name, "utf-16")[1:] == lines(source, "utf-8")[1:]
+
+    for name, source in (("trim_cp1252.csv", GOOD), ("trim_terms_cp1252.csv", TERMS)):
+        exported = lines(CASES / name, "cp1252")
+        assert exported[1] == "# insertions at 27 \u00b0C and 105 \u00b0C\n"
+        assert exported[2:] == lines(source, "utf-8")[1:]
+
+
+@pytest.mark.parametrize(
+    "name, reason",
+    [
+        ("trim_terms_utf16.csv", " line 1: not UTF-8 text (byte 0xff)"),
+        ("trim_terms_cp1252.csv", " line 2: not UTF-8 text (byte 0xb0)"),
+    ],
+    ids=["utf16", "cp1252"],
+)
+@pytest.mark.parametrize("mode", trim.MODES)
+def test_terms_table_not_utf8(capsys, name, reason, mode):
+    assert_one_error(*run(capsys, GOOD, CASES / name, mode=mode), f"{CASES / name}{reason}")
+
+
+@pytest.mark.parametrize(
+    "arguments, refused",
+    [
+        (["trim_utf16.csv", "--terms", "trim_terms.csv"], "trim_utf16.csv line 1: not UTF-8 text (byte 0xff)"),
+        (["trim_good.csv", "--terms", "trim_terms_utf16.csv"],
+         "trim_terms_utf16.csv line 1: not UTF-8 text (byte 0xff)"),
+        (["trim_good.csv", "--terms", "trim_terms.csv", "--coefficients", "trim_coefficients_utf16.csv"],
+         "trim_coefficients_utf16.csv line 1: not UTF-8 text (byte 0xff)"),
+    ],
+    ids=["parts", "terms", "coefficients"],
+)
+def test_not_utf8_command_line(arguments, refused):
+    paths = [argument if argument.startswith("--") else f"tests/cases/{argument}" for argument in arguments]
+    done = subprocess.run([sys.executable, "-m", "vref.trim"] + paths, cwd=ROOT, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr == f"tests/cases/{refused}\n"
+
+
+def test_utf8_labels_and_crlf_lines_are_read(capsys, tmp_path):
+    _, expected, _ = run(capsys, GOOD)
+
+    labelled = tmp_path / "labelled.csv"
+    labelled.write_bytes(GOOD.read_text().replace("\nP1,", "\nP1\u00b5,").encode("utf-8"))
+    status, out, err = run(capsys, labelled)
+    assert status == 0 and err == ""
+    assert out == expected.replace("P1 ", "P1\u00b5", 1).replace("flagged P1:", "flagged P1\u00b5:")
+
+    crlf = tmp_path / "crlf.csv"
+    crlf.write_bytes(GOOD.read_bytes().replace(b"\n", b"\r\n"))
+    assert run(capsys, crlf) == (0, expected, "")

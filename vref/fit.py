@@ -111,6 +111,23 @@ def _setting(name, text, where):
     return text if name == "corner" else _number(name, text, where)
 
 
+def read_text(path, error):
+    """The text of a UTF-8 file, or error with the file and line of the first byte that is not."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror})") from problem
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as problem:
+        line = data.count(b"\n", 0, problem.start) + 1
+        raise error(f"{path} line {line}: not UTF-8 text (byte 0x{data[problem.start]:02x})") from problem
+
+    # universal newlines, as Path.read_text gives them
+    return text.replace("\r\n", "\n").replace("\r", "\n")
+
+
 def read_noted_csv(path, columns, setting_names, error):
     """Read a CSV table headed by '#' lines, which are notes or 'name = value' settings.
 
@@ -119,10 +136,7 @@ def read_noted_csv(path, columns, setting_names, error):
     problem raises error with the file and line.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise error(f"{path}: cannot be read ({problem.strerror})") from problem
+    text = read_text(path, error)
     if text and not text.endswith("\n"):
         raise error(f"{path}: the last line is cut short")
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .fit import CODES
+from .fit import CODES, read_text
 from .spice import finite_number
 
 COLUMNS = ("part", "code", "vref27_v", "vref105_v")
@@ -48,10 +48,7 @@ def _volts(name, text, where):
 def read_parts(path):
     """Scans of every part by label, in order of first appearance, as (v27, v105) arrays."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise PartsFileError(f"{path}: cannot be read ({error.strerror})") from error
+    text = read_text(path, PartsFileError)
     if not text:
         raise PartsFileError(f"{path}: empty")
 

@@ -102,7 +102,7 @@ The plots are drawn by doc/plots.py (`make plots`) from a fresh set of simulatio
 4. Run `python3 -m vref.trim parts.csv` for the least-slope trim, or `python3 -m vref.trim --mode centred parts.csv` for the centred trim, with one row per part and code.
 5. Program the printed code on D0 to D5 (a fuse or register outside this macro).
 
-The file has a header line naming the columns part, code, vref27_v and vref105_v, in any order. Every part must have each code from 0 to 63 exactly once. Lines starting with # before the header are skipped.
+The file is UTF-8 text with a header line naming the columns part, code, vref27_v and vref105_v, in any order. Every part must have each code from 0 to 63 exactly once. Lines starting with # before the header are skipped.
 
 | Column | Contents |
 |---|---|
@@ -123,7 +123,7 @@ The least-slope rule is the specification's, and every locked figure uses it. It
 
 The part's own term is estimated from its scan: a linear function, with the coefficients in vref/curvature_fit.csv, of the ratio of the chord slopes at codes 63 and 0, the fractional code where the chord slope passes through zero, and the chord slope at code 31 as a share of the span from code 0 to 63. None of them moves when the hot insertion's temperature scales every chord alike. The typical terms table (vref/terms_tt.csv) gives the shape of c across codes, shifted so that the part's least-slope code reads its estimate. The estimate is a regression on this design's bias, fitted on simulated trim runs, and holds only for the core that it was fitted on. Against the measured term of 63 simulated parts that the fit had not seen, at the three corners with mismatch, it erred by 0.092 uV/C2 at worst; insertions 2 C off, or the supply 0.3 V off, moved it by 0.024 uV/C2 at most (README, section "Trim modes"). A part outside the ranges stored with the coefficients, or without a zero-slope code, as with a stuck code bit, keeps its least-slope code and is flagged. The tool's `--terms` and `--coefficients` options name other files.
 
-For each part the tool prints the code, its measured slope, the quadratic term that it predicts with (the part's own, or the typical one for a flagged part) and the box TC from -40 to 105 C predicted with it. It then lists the flagged parts and ends with the worst part. A file with a missing column, a code outside 0 to 63, a repeated or missing code, an empty or non-numeric value, or a last line cut short, and a missing or garbled terms table or coefficients file, are refused with one line naming the file and line, exit status 2, and no other output.
+For each part the tool prints the code, its measured slope, the quadratic term that it predicts with (the part's own, or the typical one for a flagged part) and the box TC from -40 to 105 C predicted with it. It then lists the flagged parts and ends with the worst part. A file that is not UTF-8 text (a UTF-16 export, for example), a file with a missing column, a code outside 0 to 63, a repeated or missing code, an empty or non-numeric value, or a last line cut short, and a missing or garbled terms table or coefficients file, are refused with one line naming the file and line, exit status 2, and no other output.
 
 For example, on six parts recorded from the trim bench's runs at signoff's default seed on the tree of commit 7740700, extracted core (tests/cases/estimate_parts.csv), whose simulated least-slope TCs are 44.04, 64.20, 20.22, 43.08, 63.23 and 19.34 ppm/C in those runs:
 
