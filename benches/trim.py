@@ -12,7 +12,7 @@ from vref.measure import (MeasureError, box_tc_ppm, curvature_uv_per_c2, slope_s
                           supply_slope_mv_per_v, trim)
 from vref.parts import write_part  # noqa: E402
 from vref.spice import SpiceOutputError, read_measures  # noqa: E402
-from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS, trim_part  # noqa: E402
+from vref.trim import DEFAULT_COEFFICIENTS, DEFAULT_TERMS, scan_flag, trim_part  # noqa: E402
 
 # ngspice echoes the estimate to six significant digits
 ESTIMATE_AGREEMENT_UV = 1e-4
@@ -63,6 +63,11 @@ def evaluate(folder, log_text, vdd, terms, coefficients):
     result = trim(v27, v105, temps["sweep"], temps["vref"], line["sweep"], line["vref"])
     if result.code != code:
         raise sweep.SweepError(f"ngspice swept code {code}, but the scan gives code {result.code}")
+    # The deck's centred pick reads only the estimate, so a scan that no healthy part gives stops the run.
+    unhealthy = scan_flag(v27, v105)
+    if unhealthy:
+        raise sweep.SweepError(f"the code scan is flagged: {unhealthy}")
+
     # The centred pick on the part's own estimated term, or its least-slope code when flagged
     centred_pick = trim_part(v27, v105, terms, coefficients, "centred")
     if centred_pick.flag:

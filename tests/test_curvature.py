@@ -155,13 +155,20 @@ def test_stuck_bits_fall_back(capsys):
     assert list(rows) == ["tt", "tt_d5_low", "tt_d5_high"]
     assert rows["tt"][4] == "own" and rows["tt_d5_low"][4] == "typical" and rows["tt_d5_high"][4] == "typical"
 
-    # each stuck part keeps its least-slope code
+    # each stuck part keeps its least-slope code, flagged for its scan before its estimate
     scans = parts.read_parts(STUCK)
     for part in ("tt_d5_low", "tt_d5_high"):
         assert int(rows[part][1]) == trim.pick_code(*scans[part])
-    assert lines[4].startswith("flagged tt_d5_low: chord_ratio ")
-    assert lines[5].startswith("flagged tt_d5_high: no zero-slope code; its least-slope code is kept")
+    falls = ("VREF at 27 C does not rise with the code (code 31 to 32); "
+             "VREF at 105 C does not rise with the code (code 31 to 32)")
+    kept = "its least-slope code is kept, its TC is predicted with the typical term"
+    assert lines[4:6] == [f"flagged tt_d5_low: {falls}; {kept}", f"flagged tt_d5_high: {falls}; {kept}"]
     assert lines[6].startswith("worst part ")
+
+    # the estimate flags them on its own as well
+    coefficients = curvature.read_coefficients(COMMITTED)
+    assert curvature.estimate(*scans["tt_d5_low"], coefficients).flag.startswith("chord_ratio ")
+    assert curvature.estimate(*scans["tt_d5_high"], coefficients).flag == "no zero-slope code"
 
 
 def test_nutmeg_estimate_agrees(tmp_path):

@@ -3,6 +3,8 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+import numpy as np
+
 from . import curvature
 from .curvature import CoefficientsFileError, read_coefficients
 from .fit import TermsFileError, read_terms
@@ -29,18 +31,35 @@ class PartResult:
     estimate_uv: float  # the part's estimated term at its least-slope code, NaN without a zero-slope code
 
 
+def scan_flag(v27, v105):
+    """Why a scan cannot come from a healthy part, '' when it can.
+
+    VREF must rise from every code to the next, in code order, at both temperatures.
+    """
+    reasons = []
+    for temp, volts in ((27, v27), (105, v105)):
+        falls = np.flatnonzero(np.diff(np.asarray(volts, dtype=float)) <= 0)
+        if falls.size:
+            code = int(falls[0])
+            reasons.append(f"VREF at {temp} C does not rise with the code (code {code} to {code + 1})")
+    return "; ".join(reasons)
+
+
 def trim_part(v27, v105, terms, coefficients, mode="least-slope"):
     """Pick one part's code in a mode and predict its box TC with its own term.
 
     The part's own term is the typical table's shape across codes, shifted to its
-    estimated term at its least-slope code. A part whose estimate is flagged keeps
-    its least-slope code in the centred mode and is predicted with the typical term.
+    estimated term at its least-slope code. A part whose scan or estimate is flagged
+    keeps its least-slope code in the centred mode and is predicted with the typical term.
     """
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
     least = pick_code(v27, v105)
     estimate = curvature.estimate(v27, v105, coefficients)
-    own = not estimate.flag
+
+    # The estimate of a scan that no healthy part gives means nothing, so its own flags are not shown.
+    flag = scan_flag(v27, v105) or estimate.flag
+    own = not flag
     tc2 = curvature.own_terms(terms.tc2, least, estimate.term_uv) if own else terms.tc2
 
     if mode == "centred":
@@ -52,7 +71,7 @@ def trim_part(v27, v105, terms, coefficients, mode="least-slope"):
     slope = float(slope_mv_per_c(v27[code], v105[code]))
     tc = predicted_box_tc_ppm(v27[code], v105[code], tc2[code])
     return PartResult(part="", code=code, slope_mv_per_c=slope, term_uv=float(tc2[code] * 1e6), own=own,
-                      tc_ppm=tc, flag=estimate.flag, estimate_uv=estimate.term_uv)
+                      tc_ppm=tc, flag=flag, estimate_uv=estimate.term_uv)
 
 
 def trim_parts(parts, terms, coefficients, path, mode="least-slope"):

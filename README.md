@@ -102,7 +102,7 @@ A part whose VREF is b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the mid
 
 The typical table centres slow and fast parts badly: at the least-slope code the quadratic term is -0.65 to -0.91 uV/C2 over the ss_cold samples and -0.14 to -0.44 over the ff_hot ones, against -0.63 in the table at code 19 (design failures note, "Centred trim on the typical curvature"). So the centred mode estimates each part's term at its least-slope code from its own scan (vref/curvature.py) and shifts the typical table's shape across codes to it. The estimate is a linear function of three features of the chord slope s(code) from 27 to 105 C, each free of the scale that an error of the hot insertion's temperature puts on every chord: the ratio s(63) / s(0), the fractional code where s passes through zero, and s(31) / (s(63) - s(0)). VREF at 27 C is left out, since the cold insertion's temperature and the supply move it and the bench scans slow parts at 2.7 V and fast ones at 3.6 V; with it, the error would fall to about 0.03 uV/C2.
 
-Two temperatures cannot tell the bias current's temperature exponent from its bend, so the estimate is a regression on this generator's exponent, not a measurement of curvature (design review note, finding F1). Its coefficients, vref/curvature_fit.csv, are fitted by `make estimate` on the trim bench's 63 runs at seed 17, so that CI's runs, at signoff's default seed, judge it out of sample. The file stores each feature's range over those runs and the range of the term, each widened by half its span on both sides. It must be fitted again whenever the core changes; until it is, the mode centred-typical, on a terms table written again by `make terms`, is the one to fall back on. A part outside a range, or without a zero-slope code (a stuck bit), keeps its least-slope code, is flagged in the report and is predicted with the typical term; the rest of the file is still trimmed. A missing, garbled or non-finite coefficients file is refused with one line and exit status 2.
+Two temperatures cannot tell the bias current's temperature exponent from its bend, so the estimate is a regression on this generator's exponent, not a measurement of curvature (design review note, finding F1). Its coefficients, vref/curvature_fit.csv, are fitted by `make estimate` on the trim bench's 63 runs at seed 17, so that CI's runs, at signoff's default seed, judge it out of sample. The file stores each feature's range over those runs and the range of the term, each widened by half its span on both sides. It must be fitted again whenever the core changes; until it is, the mode centred-typical, on a terms table written again by `make terms`, is the one to fall back on. A part outside a range, without a zero-slope code, or whose VREF at 27 or 105 C does not rise from every code to the next (a stuck bit, or a reading such as -0.5 V that no healthy part gives), keeps its least-slope code, is flagged in the report and is predicted with the typical term; the rest of the file is still trimmed. The six recorded parts of tests/cases/estimate_parts.csv rise by at least 6.1 mV from one code to the next at both temperatures. The trim bench stops with an error on a scan that does not rise, because the deck's own centred pick reads only the estimate. A missing, garbled or non-finite coefficients file is refused with one line and exit status 2.
 
 The trim bench prints the estimate and its error against the quadratic term of its own temperature sweep at the least-slope code, held by the project's rows curvature_estimate (0.3 uV/C2, which still catches a stale file, a sign slip or a factor of 2) and curvature_estimate_stretch (0.1 uV/C2). In the fit the error is 0.036 uV/C2 rms and 0.070 at worst. Over the 63 runs of `signoff sim signoff/vref.toml trim` at the default seed on the tree of commit 7740700 (extracted core, vref_start and vref_buf as schematics, as in every figure of this section) it is 0.092 uV/C2 at worst (ss_cold sample 11) and no part is flagged, and the CI run of commit 9ac5dbe gave the same.
 

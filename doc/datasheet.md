@@ -121,7 +121,7 @@ Every mode uses the same two measurements and differs only in the code it picks.
 
 The least-slope rule is the specification's, and every locked figure uses it. It zeroes the chord from 27 to 105 C, which leaves the parabola's full excursion at -40 C. A parabola b (T - 27) + c (T - 27)^2 has its vertex at 32.5 C, the middle of -40 to 105 C, when b = -11 c, and its chord from 27 to 105 C is then 67 c. The centred rule picks that code, which halves the box that a given curvature leaves (5256 |c| against 11236 |c| over 145 C).
 
-The part's own term is estimated from its scan: a linear function, with the coefficients in vref/curvature_fit.csv, of the ratio of the chord slopes at codes 63 and 0, the fractional code where the chord slope passes through zero, and the chord slope at code 31 as a share of the span from code 0 to 63. None of them moves when the hot insertion's temperature scales every chord alike. The typical terms table (vref/terms_tt.csv) gives the shape of c across codes, shifted so that the part's least-slope code reads its estimate. The estimate is a regression on this design's bias, fitted on simulated trim runs, and holds only for the core that it was fitted on. Against the measured term of 63 simulated parts that the fit had not seen, at the three corners with mismatch, it erred by 0.092 uV/C2 at worst; insertions 2 C off, or the supply 0.3 V off, moved it by 0.024 uV/C2 at most (README, section "Trim modes"). A part outside the ranges stored with the coefficients, or without a zero-slope code, as with a stuck code bit, keeps its least-slope code and is flagged. The tool's `--terms` and `--coefficients` options name other files.
+The part's own term is estimated from its scan: a linear function, with the coefficients in vref/curvature_fit.csv, of the ratio of the chord slopes at codes 63 and 0, the fractional code where the chord slope passes through zero, and the chord slope at code 31 as a share of the span from code 0 to 63. None of them moves when the hot insertion's temperature scales every chord alike. The typical terms table (vref/terms_tt.csv) gives the shape of c across codes, shifted so that the part's least-slope code reads its estimate. The estimate is a regression on this design's bias, fitted on simulated trim runs, and holds only for the core that it was fitted on. Against the measured term of 63 simulated parts that the fit had not seen, at the three corners with mismatch, it erred by 0.092 uV/C2 at worst; insertions 2 C off, or the supply 0.3 V off, moved it by 0.024 uV/C2 at most (README, section "Trim modes"). A part outside the ranges stored with the coefficients, or without a zero-slope code, keeps its least-slope code and is flagged. The tool's `--terms` and `--coefficients` options name other files.
 
 For each part the tool prints the code, its measured slope, the quadratic term that it predicts with (the part's own, or the typical one for a flagged part) and the box TC from -40 to 105 C predicted with it. It then lists the flagged parts and ends with the worst part. A file that is not UTF-8 text (a UTF-16 export, for example), a file with a missing column, a code outside 0 to 63, a repeated or missing code, an empty or non-numeric value, or a last line cut short, and a missing or garbled terms table or coefficients file, are refused with one line naming the file and line, exit status 2, and no other output.
 
@@ -151,11 +151,11 @@ ff_hot_sample_1     19        -0.00957          -0.330  own       18.72
 worst part ss_cold, 32.41 ppm/C, centred trim
 ```
 
-A part with D5 stuck low or stuck high (tests/cases/estimate_stuck.csv) is flagged:
+A part whose VREF at 27 or 105 C does not rise from every code to the next is flagged in the same way, since no healthy part gives such a scan. The report names the first pair of codes that does not rise at each temperature. A part with D5 stuck low or stuck high (tests/cases/estimate_stuck.csv) is flagged so:
 
 ```
-flagged tt_d5_low: chord_ratio -0.3346 outside -1.186 to -0.8666; mid_share 0.2507 outside 0.1293 to 0.2057; its least-slope code is kept, its TC is predicted with the typical term
-flagged tt_d5_high: no zero-slope code; its least-slope code is kept, its TC is predicted with the typical term
+flagged tt_d5_low: VREF at 27 C does not rise with the code (code 31 to 32); VREF at 105 C does not rise with the code (code 31 to 32); its least-slope code is kept, its TC is predicted with the typical term
+flagged tt_d5_high: VREF at 27 C does not rise with the code (code 31 to 32); VREF at 105 C does not rise with the code (code 31 to 32); its least-slope code is kept, its TC is predicted with the typical term
 ```
 
 A full scan is used rather than a search, because it is robust to a DAC that is not monotonic at the major carries. The slope step between neighbouring codes near the trim code is about 0.03 mV/C, so the chord slope after a least-slope trim is within about 0.015 mV/C of zero. The rest of the TC after trim is the curvature of the diode, about -0.6 uV/C2 at tt, which the two-temperature trim can't remove.
