@@ -11,7 +11,8 @@ Rd3 0 D3 1k
 Rd4 high D4 1k
 Rd5 0 D5 1k
 
-X1 VDD 0 pbias nbias st D0 D1 D2 D3 D4 D5 kout vref_core
+X1 VDD 0 pbias nbias st D0 D1 D2 D3 D4 D5 kout kbias corr vref_core
+Vsense_corr kbias corr 0
 
 * BUFFER INPUT UNIT
 Vsense_iu nbias nload 0
@@ -19,14 +20,19 @@ Xload nload nload 0 0 sg13_hv_nmos w=5u l=10u ng=1
 
 * LIVE STATE
 * The core has no start-up of its own and its zero-current state is also a
-* solution, so the operating point starts from the live one and is held to
-* the I_u window below.
-.nodeset v(pbias)={vdd-0.9} v(nbias)=0.6 v(kout)=0.95
+* solution, so pbias is tied near its running value at the start and the tie
+* is released over five points, each a hundred times weaker. The last point
+* is untied and held to the I_u window below.
+Vrelease release 0 dc 0
+.func tie_strength(step) = (step > 0.75) * pow(10, -1 - 2 * (5 - min(step, 5)))
+Btie pbias 0 i = tie_strength(v(release)) * (v(pbias) - v(supply) + 1.05)
 
 .control
-op
-let iu_na = i(vsense_iu) * 1e9
-let kout_v = v(kout)
+dc vrelease 5 0 -1
+let iu_na = i(vsense_iu)[5] * 1e9
+let ratio = i(vsense_corr)[5]/i(vsense_iu)[5]
+echo "correction ratio $&ratio"
+let kout_v = v(kout)[5]
 if (iu_na ge 50) & (iu_na le 200)
   echo "iu_na = $&iu_na"
   echo "kout_v = $&kout_v"

@@ -34,13 +34,20 @@ Cload63 VREF63 0 10p
 save all @n.x0.xstart.xu32.nsg13_hv_pmos[ids]
 tran 0.1u 400u 0 0.5u
 meas tran iu find i(v.x0.vsense_iu) at=400u
+meas tran corr find i(v.x0.vsense_corr) at=400u
+let ratio = corr/iu
+echo "correction ratio $&ratio"
+meas tran iu63 find i(v.x63.vsense_iu) at=400u
+meas tran corr63 find i(v.x63.vsense_corr) at=400u
+let ratio = corr63/iu63
+echo "correction ratio $&ratio"
 meas tran st0 find v(x0.st) at=400u
 meas tran st63 find v(x63.st) at=400u
 meas tran vout0 find v(vref0) at=400u
 meas tran vout63 find v(vref63) at=400u
 meas tran vdd63 find v(vdd63) at=400u
 meas tran tail63 find v(x63.xbuf.tail) at=400u
-meas tran pb63 find v(x63.pbias) at=400u
+meas tran kb63 find v(x63.kbias) at=400u
 meas tran kout63 find v(x63.kout) at=400u
 meas tran pullup find @n.x0.xstart.xu32.nsg13_hv_pmos[ids] at=400u
 let iu_na = iu*1e9
@@ -48,7 +55,7 @@ let st0_mv = st0*1e3
 let st63_mv = st63*1e3
 let tail_vsd_v = vdd63 - tail63
 let kdac_vsd_v = vdd63 - kout63
-let kdac_vsg_v = vdd63 - pb63
+let kdac_vsg_v = vdd63 - kb63
 let pullup_na = abs(pullup)*1e9
 echo "iu_na = $&iu_na"
 echo "st0_mv = $&st0_mv"

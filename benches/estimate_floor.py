@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vref import curvature, sweep  # noqa: E402
+from vref import curvature, scan, sweep, tables, window  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
 from vref.measure import MeasureError, pick_code  # noqa: E402
 from vref.spice import SpiceOutputError  # noqa: E402
@@ -54,14 +54,14 @@ def main():
         log_text, seconds = sweep.run(deck)
         print(f"ngspice took {seconds:.1f} CPU seconds, {sweep.restarts(log_text)} operating "
               f"points found from zero, log in {deck.with_suffix('.log')}")
-        scan, problems = sweep.read_scan(folder, points)
+        scanned, problems = tables.read_scan(folder, points, window.read_law(os.environ["SIGNOFF_PROCESS"]))
         if problems:
             for problem in problems[:10]:
                 print(problem)
-            print("no figure printed, since a point left the window")
+            print("no figure printed, since a point left a window")
             return 1
 
-        vref = scan["vref"]
+        vref = scanned["vref"]
         figures, moves = {}, {}
         for name, (cold, hot) in readings.items():
             v27, v105 = vref[points.index(cold)], vref[points.index(hot)]
@@ -85,8 +85,8 @@ def main():
         if not np.isfinite(largest):
             raise MeasureError("a reading has no estimate")
         figures["largest_move_uv_per_c2"] = f"{largest:.6g}"
-    except (sweep.SweepError, MeasureError, SpiceOutputError, TermsFileError,
-            curvature.CoefficientsFileError) as error:
+    except (scan.SweepError, MeasureError, SpiceOutputError, TermsFileError,
+            curvature.CoefficientsFileError, window.WindowFileError) as error:
         print(f"estimate_floor failed: {error}")
         return 1
 

@@ -16,8 +16,21 @@ Rd5 bits D5 1k
 X1 VDD 0 D0 D1 D2 D3 D4 D5 VREF vref_top
 Cload VREF 0 10p
 
+* TIE
+* ngspice's search for an operating point from zero lands on a dead or half
+* started generator, so pbias is tied near its running value and the tie is
+* released over five points, each a hundred times weaker. The AC runs then
+* find their operating point with the tie at full strength and its target at
+* the released pbias, where it carries no current. It grounds pbias for AC,
+* which the follower response below does not see, since the buffer's inputs
+* are kout, nbias and VDD.
+Vrelease release 0 dc 0
+Vtarget target 0 dc 0
+.func tie_strength(step) = (step > 0.75) * pow(10, -1 - 2 * (5 - min(step, 5)))
+Btie x1.pbias 0 i = tie_strength(v(release)) * (v(x1.pbias) - v(supply) + 1.05 - v(target))
+
 .control
-save v(vref) v(x1.kout) v(x1.nbias_buf) v(vdd) v(x1.st) v(supply) i(v.x1.vsense_iu)
+save v(vref) v(x1.kout) v(x1.nbias_buf) v(vdd) v(x1.st) v(supply) i(v.x1.vsense_iu) i(v.x1.vsense_corr) v(x1.pbias)
 
 foreach code 0 63
   if $code eq 63
@@ -25,11 +38,17 @@ foreach code 0 63
     alter vbits dc = $level
   end
 
-  op
-  let iu = i(v.x1.vsense_iu)
-  let st = v(x1.st)
-  let vout = v(vref)
-  let supply_level = v(supply)
+  alter vtarget dc = 0
+  dc vrelease 5 0 -1
+  let iu = i(v.x1.vsense_iu)[5]
+  let ratio = i(v.x1.vsense_corr)[5]/iu
+  echo "correction ratio $&ratio"
+  let st = v(x1.st)[5]
+  let vout = v(vref)[5]
+  let supply_level = v(supply)[5]
+  let offset = v(x1.pbias)[5] - supply_level + 1.05
+  alter vtarget dc = $&offset
+  alter vrelease dc = 5
   set level = "$&supply_level"
 
   * WINDOW

@@ -34,7 +34,7 @@ Cload63 VREF63 0 10p
 .option chgtol=1e-16 abstol=1e-13
 
 .control
-save v(vref0) v(vref63) v(x0.st) v(x63.st) i(v.x0.vsense_iu) i(v.x63.vsense_iu)
+save v(vref0) v(vref63) v(x0.st) v(x63.st) i(v.x0.vsense_iu) i(v.x63.vsense_iu) i(v.x0.vsense_corr) i(v.x63.vsense_corr)
 tran 1u 1.55m 0 0.5u
 wrdata startup.txt v(vref0) v(vref63)
 * Settling runs from the end of the ramp to the last sample outside 1 % of
@@ -44,6 +44,9 @@ let ramp_end = 1e-3
 meas tran vout find v(vref0) at=1.05m
 meas tran vfinal find v(vref0) at=1.55m
 meas tran iu find i(v.x0.vsense_iu) at=1.55m
+meas tran corr find i(v.x0.vsense_corr) at=1.55m
+let ratio = corr/iu
+echo "correction ratio $&ratio"
 meas tran st find v(x0.st) at=1.55m
 if (iu ge 50n) & (iu le 200n) & (st lt 0.1) & (vfinal ge 0.5) & (vfinal le 1.6)
   let err_pct = 100*abs(vout - vfinal)/vfinal
@@ -65,6 +68,9 @@ end
 meas tran vout find v(vref63) at=1.05m
 meas tran vfinal find v(vref63) at=1.55m
 meas tran iu find i(v.x63.vsense_iu) at=1.55m
+meas tran corr find i(v.x63.vsense_corr) at=1.55m
+let ratio = corr/iu
+echo "correction ratio $&ratio"
 meas tran st find v(x63.st) at=1.55m
 if (iu ge 50n) & (iu le 200n) & (st lt 0.1) & (vfinal ge 0.5) & (vfinal le 1.6)
   let err_pct = 100*abs(vout - vfinal)/vfinal

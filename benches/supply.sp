@@ -20,9 +20,12 @@ Cload VREF 0 10p
 .option chgtol=1e-16 abstol=1e-13
 
 .control
-save v(vref) v(x1.st) i(vsupply) i(v.x1.vsense_iu)
+save v(vref) v(x1.st) i(vsupply) i(v.x1.vsense_iu) i(v.x1.vsense_corr)
 tran 1u 400u 0 0.5u
 meas tran iu find i(v.x1.vsense_iu) at=400u
+meas tran corr find i(v.x1.vsense_corr) at=400u
+let ratio = corr/iu
+echo "correction ratio $&ratio"
 meas tran st find v(x1.st) at=400u
 meas tran vout find v(vref) at=400u
 meas tran idd avg i(vsupply) from=300u to=400u

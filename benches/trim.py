@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vref import curvature, sweep  # noqa: E402
+from vref import curvature, scan, sweep, tables, window  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
 from vref.measure import (MeasureError, box_tc_ppm, curvature_uv_per_c2, slope_step_mv_per_c,  # noqa: E402
                           supply_slope_mv_per_v, trim)
@@ -21,34 +21,38 @@ ESTIMATE_AGREEMENT_UV = 1e-4
 def printed_code(log_text, name):
     values = read_measures(log_text, require=[name], repeats=True)[name]
     if len(values) != 1:
-        raise sweep.SweepError(f"{name} printed {len(values)} times")
+        raise scan.SweepError(f"{name} printed {len(values)} times")
     return int(values[0])
 
 
-def evaluate(folder, log_text, vdd, terms, coefficients):
-    """Figures of one trim run, or None when a point left the window."""
+def evaluate(folder, log_text, vdd, temp, law, terms, coefficients):
+    """Figures of one trim run, or None when a point left a window."""
     code = printed_code(log_text, "picked_code")
     centred_code = printed_code(log_text, "code_centred")
     centred_own = printed_code(log_text, "centred_own")
 
-    scan, problems = sweep.read_scan(folder, sweep.scan_points(vdd))
-    v27, v105 = scan["vref"]
+    scanned, problems = tables.read_scan(folder, sweep.scan_points(vdd), law)
+    v27, v105 = scanned["vref"]
     # the part's scan in the production trim's format, which the estimate's fit reads
     write_part(folder / "part.csv", folder.name, v27, v105)
-    temps, outside = sweep.read_sweep(folder / "temp.txt", sweep.SWEEP_TEMPS, code, vdd)
+    temps, outside = tables.read_sweep(folder / "temp.txt", sweep.SWEEP_TEMPS, code, vdd, law=law,
+                                      free=sweep.TIE_FREE_TEMP)
     problems += outside
-    line, outside = sweep.read_sweep(folder / "vsupply.txt", sweep.SWEEP_VDDS, code)
+    # the correction's ratio across temperature, which make window gathers from the plain runs
+    window.write_run_table(folder, law.process, temps["sweep"], temps["iu"], temps["corr"])
+    line, outside = tables.read_supply_sweep(folder / "vsupply.txt", sweep.SWEEP_VDDS, code, temp, law=law)
     problems += outside
-    centred, outside = sweep.read_sweep(folder / "centred.txt", sweep.SWEEP_TEMPS, centred_code, vdd)
+    centred, outside = tables.read_sweep(folder / "centred.txt", sweep.SWEEP_TEMPS, centred_code, vdd, law=law,
+                                        free=sweep.TIE_FREE_TEMP)
     problems += outside
 
-    # Operating points found from zero land on the running state even when the
-    # start-up is dead, so the power-up transient must reach the same VREF.
-    powerup = sweep.read_powerup(log_text)
-    problems += sweep.outside_window(powerup, "power-up")
+    # The tied operating points land on the running state even when the start-up
+    # is dead, so the power-up transient must reach the same VREF.
+    powerup = tables.read_powerup(log_text)
+    problems += tables.outside_window(powerup, "power-up", law, temp)
     at_vdd = np.flatnonzero(np.abs(line["sweep"] - vdd) < 1e-6)
     if at_vdd.size != 1:
-        raise sweep.SweepError(f"the supply sweep has no point at {vdd} V")
+        raise scan.SweepError(f"the supply sweep has no point at {vdd} V")
     difference = powerup["vref"][0] - line["vref"][at_vdd[0]]
     if not abs(difference) <= sweep.POWERUP_AGREEMENT_V:
         problems.append(f"power-up VREF is {difference * 1e3:.3f} mV away from the DC point")
@@ -62,27 +66,27 @@ def evaluate(folder, log_text, vdd, terms, coefficients):
 
     result = trim(v27, v105, temps["sweep"], temps["vref"], line["sweep"], line["vref"])
     if result.code != code:
-        raise sweep.SweepError(f"ngspice swept code {code}, but the scan gives code {result.code}")
+        raise scan.SweepError(f"ngspice swept code {code}, but the scan gives code {result.code}")
     # The deck's centred pick reads only the estimate, so a scan that no healthy part gives stops the run.
     unhealthy = scan_flag(v27, v105)
     if unhealthy:
-        raise sweep.SweepError(f"the code scan is flagged: {unhealthy}")
+        raise scan.SweepError(f"the code scan is flagged: {unhealthy}")
 
     # The centred pick on the part's own estimated term, or its least-slope code when flagged
     centred_pick = trim_part(v27, v105, terms, coefficients, "centred")
     if centred_pick.flag:
         print(f"centred trim falls back to the least-slope code: {centred_pick.flag}")
     if centred_own != (0 if centred_pick.flag else 1):
-        raise sweep.SweepError(f"ngspice printed centred_own = {centred_own}, but the scan gives "
+        raise scan.SweepError(f"ngspice printed centred_own = {centred_own}, but the scan gives "
                                f"{'a flagged' if centred_pick.flag else 'an unflagged'} estimate")
     if centred_pick.code != centred_code:
-        raise sweep.SweepError(f"ngspice swept centred code {centred_code}, but the scan gives "
+        raise scan.SweepError(f"ngspice swept centred code {centred_code}, but the scan gives "
                                f"code {centred_pick.code}")
     if not np.isfinite(centred_pick.estimate_uv):
         raise MeasureError("the scan has no zero-slope code, so the part's term has no estimate")
     printed = read_measures(log_text, require=["curvature_estimate"], repeats=True)["curvature_estimate"]
     if len(printed) != 1 or not abs(printed[0] - centred_pick.estimate_uv) <= ESTIMATE_AGREEMENT_UV:
-        raise sweep.SweepError(f"ngspice printed the estimate {printed}, but the scan gives "
+        raise scan.SweepError(f"ngspice printed the estimate {printed}, but the scan gives "
                                f"{centred_pick.estimate_uv:.6g} uV/C2")
     centred_tc = box_tc_ppm(centred["sweep"], centred["vref"], v_nominal=float(v27[centred_code]))
     measured = curvature_uv_per_c2(temps["sweep"], temps["vref"])
@@ -105,23 +109,25 @@ def evaluate(folder, log_text, vdd, terms, coefficients):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     deck = folder / "trim.sp"
 
     try:
+        law = window.read_law(os.environ["SIGNOFF_PROCESS"])
         terms = read_terms(DEFAULT_TERMS)
         coefficients = curvature.read_coefficients(DEFAULT_COEFFICIENTS)
-        sweep.write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, tc2=terms.tc2,
-                         coefficients=coefficients)
+        sweep.write_deck(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temp,
+                         tc2=terms.tc2, coefficients=coefficients)
         log_text, seconds = sweep.run(deck)
         print(f"ngspice took {seconds:.1f} CPU seconds, {sweep.restarts(log_text)} operating "
               f"points found from zero, log in {deck.with_suffix('.log')}")
-        figures = evaluate(folder, log_text, vdd, terms, coefficients)
-    except (sweep.SweepError, MeasureError, SpiceOutputError, TermsFileError,
-            curvature.CoefficientsFileError) as error:
+        figures = evaluate(folder, log_text, vdd, temp, law, terms, coefficients)
+    except (scan.SweepError, MeasureError, SpiceOutputError, TermsFileError,
+            curvature.CoefficientsFileError, window.WindowFileError) as error:
         print(f"trim failed: {error}")
         return 1
     if figures is None:
-        print("no figure printed, since a point left the window")
+        print("no figure printed, since a point left a window")
         return 1
 
     for name, value in figures.items():

@@ -1,5 +1,5 @@
 * Self-cascode (Oguey type) current generator, I_u near 135 nA at tt
-.subckt vref_gen vdd vss pbias nbias st
+.subckt vref_gen vdd vss pbias nbias st g2
 
 * PMOS MIRROR
 * Units of W 1u L 16u, the K array's unit, run near i = 70, where their
@@ -41,6 +41,9 @@ XM4d m4c g2 vss vss sg13_hv_nmos w=10u l=10u ng=2
 XMC pbias g2 m2d vss sg13_hv_nmos w=20u l=10u ng=4    $ 4 units, gate on g2
 
 * START-UP RELEASE
-XMR st g2 vss vss sg13_hv_nmos w=5u l=10u ng=1        $ one unit on g2 sinks several I_u and holds st low
+XMRa st g2 mr1 vss sg13_hv_nmos w=5u l=10u ng=1       $ 4 units in series on g2: st stays high until I_u nears its
+XMRb mr1 g2 mr2 vss sg13_hv_nmos w=5u l=10u ng=1      $ running value, and the release still sinks ten times the
+XMRc mr2 g2 mr3 vss sg13_hv_nmos w=5u l=10u ng=1      $ pull-up at 3.6 V and -40 C
+XMRd mr3 g2 vss vss sg13_hv_nmos w=5u l=10u ng=1
 
 .ends vref_gen

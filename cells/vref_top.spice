@@ -1,7 +1,7 @@
 * VREF parent: leaf instances and estimated wire loads
 .subckt vref_top VDD VSS D0 D1 D2 D3 D4 D5 VREF
 
-xcore VDD VSS pbias nbias st D0 D1 D2 D3 D4 D5 kout vref_core
+xcore VDD VSS pbias nbias st D0 D1 D2 D3 D4 D5 kout kbias corr vref_core
 xstart VDD VSS pbias st vref_start
 xbuf VDD VSS kout nbias_buf VREF vref_buf
 
@@ -9,6 +9,12 @@ xbuf VDD VSS kout nbias_buf VREF vref_buf
 * A 0 V source on the buffer's bias branch, so that every bench reads I_u
 * without device names, which change once the core is extracted.
 Vsense_iu nbias nbias_buf 0
+
+* CORRECTION SENSE
+* The correction's copies leave the core on corr and return to its K reference
+* on kbias through this source, so that every bench reads the correction's
+* current and holds it to its own window.
+Vsense_corr kbias corr 0
 
 * ESTIMATED WIRE LOADS
 * Routes between the leaves only, Metal2 at about 0.1 fF/um. The wiring inside

@@ -12,7 +12,7 @@ from PIL import Image
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vref import sweep  # noqa: E402
+from vref import scan, sweep, tables  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
 from vref.spice import SpiceOutputError, read_measures, read_table  # noqa: E402
 
@@ -188,7 +188,7 @@ def supply(folder):
         run = corner_run(folder, "trim", corner)
         code = int(printed(run, "command.log", "code")[0])
         line = printed(run, "command.log", "line_mv_per_v")[0]
-        table, _ = sweep.read_sweep(existing(run / "vsupply.txt"), sweep.SWEEP_VDDS, code)
+        table, _ = tables.read_sweep(existing(run / "vsupply.txt"), sweep.SWEEP_VDDS, code)
         nominal = np.interp(NOMINAL_VDD, table["sweep"], table["vref"])
         label = f"{corner}, code {code}, {line:.2f} mV/V"
         level.plot(table["sweep"], table["vref"], "o-", color=COLORS[corner], markersize=3)
@@ -323,7 +323,7 @@ def main(argv=None):
         if not Path(args.folder).is_dir():
             raise PlotError(f"{args.folder}: missing, run make plots")
         figures = {name: PLOTS[name](args.folder) for name in names}
-    except (PlotError, SpiceOutputError, sweep.SweepError, TermsFileError) as error:
+    except (PlotError, SpiceOutputError, scan.SweepError, TermsFileError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     for name, drawn in figures.items():

@@ -15,26 +15,35 @@ NMOS_GROUPS = {
     "K": r"xgen\.XMC",
     "C": r"xgen\.XM3[a-z]",
     "E": r"xgen\.XM4[a-d]",
-    "R": r"xgen\.XMR",
+    "R": r"xgen\.XMR[a-d]",
     "D": r"xdiode\.XMD[a-d]",
+    "N": r"xcorr\.XNA",
+    "M": r"xcorr\.XNK",
+    "Q": r"xcorr\.XNKC",
+    "S": r"xcorr\.XND",
+    "X": r"xcorr\.XNC",
+    "Y": r"xcorr\.XNCP",
+    "Z": r"xcorr\.XNCC",
 }
 NMOS_ARRAY = """
     ABABABABABABAB
     BABABABABABABA
-    ABABABKBABABAB
-    BABABABKBABABA
+    ABABABBBABABAB
+    BABABABABABABA
     ABAECEDDECEBAB
-    BA.CDDR.DDC.AB
+    ..KCDYNMYYDK..
+    RRSMNMXZMNMSRR
+    ..KDYYQNYDCK..
     BABECEDDECEABA
-    ABABABKBABABAB
-    BABABABKBABABA
+    ABABABABABABAB
+    BABABABBBABABA
     ABABABABABABAB
     BABABABABABABA
 """
 # Inner substrate tie strips, by pattern row. They come in mirror pairs about the
 # centre row, which keeps each group's slots point-symmetric on the drawn pitch,
 # and leave at most three rows between ties to hold LU.b with margin.
-NMOS_TAPS_BELOW = [1, 3, 6, 8]
+NMOS_TAPS_BELOW = [1, 4, 7, 10]
 
 # PMOS ARRAY
 PMOS_GROUPS = {
@@ -42,7 +51,10 @@ PMOS_GROUPS = {
     "2": r"xgen\.XP2",
     "3": r"xgen\.XP3",
     "4": r"xgen\.XP4",
-    "u": r"xkdac\.XU0",
+    "A": r"xcorr\.XPA",
+    "D": r"xcorr\.XPD",
+    "r": r"xcorr\.XPK",
+    "k": r"xkdac\.XK\d+",
     "a": r"xkdac\.XU0_\d+",
     "b": r"xkdac\.XU1_\d+",
     "c": r"xkdac\.XU2_\d+",
@@ -51,28 +63,40 @@ PMOS_GROUPS = {
     "f": r"xkdac\.XU5_\d+",
 }
 PMOS_ARRAY = """
-    ffffffef
-    ef.fefdf
-    fefbcdfe
-    ed1c32de
-    f123421f
-    e21ua12e
-    f12.321f
-    ed23c1de
-    efdcbfef
-    fdfef.fe
-    feffffff
+    ffrrfef.
+    efdfrfef
+    fffbcdfe
+    dfcerdef
+    e12AD21e
+    f321123f
+    .Dk4kArr
+    rrAkakDr
+    f321123f
+    e12DA21e
+    fedrecfd
+    efdcbfff
+    fefrfdfe
+    .fefrrff
 """
-PMOS_TAPS_BELOW = [2, 7]  # inner well tie strips
+PMOS_TAPS_BELOW = [3, 9]  # inner well tie strips
+
+# XPC ISLAND
+# XPC takes its source as bulk, so that VDD does not reach its V_T, and needs an NWell
+# of its own tied to that net. Its row, with a dummy at each end, is placed between
+# the arrays, since the net also runs to XND below and XPD above.
+ISLAND = r"xcorr\.XPC"
 
 # STEERING
 SWITCH_ROW = [rf"xkdac\.X{kind}{bit}{side}" for bit in range(6) for kind, side in (("I", "P"), ("S", "V"), ("S", "K"))]
 INVERTER_ROW = [rf"xkdac\.XI{bit}N" for bit in range(6)]  # each under its PMOS
 
 # PORTS AND NETS
-PORTS = {"vdd": "top", "vss": "bottom", "pbias": "right", "st": "right", "nbias": "right", "kout": "right"}
+PORTS = {"vdd": "top", "vss": "bottom", "pbias": "right", "st": "right", "nbias": "right", "kout": "right",
+         "kbias": "right", "corr": "right"}
 PORTS.update({f"d{bit}": "top" for bit in range(6)})
-FIRST = ["xgen.m2d", "kout", "xgen.g1", "xgen.x", "xgen.g2"]  # trunks placed first, nearest their devices
+TIE_NET = {"ptap": "vss", "ntap": "vdd"}
+BULK = {"sg13_hv_nmos": "vss", "sg13_hv_pmos": "vdd"}
+FIRST = ["xgen.m2d", "kout", "xgen.g1", "xgen.x", "ncas"]  # trunks placed first, nearest their devices
 
 # TRACKS AND TRUNKS
 # pbias, m2d, g1 and x never take neighbouring tracks in a row, and the first trunks
@@ -88,7 +112,11 @@ PREFER = {"nmos": {"xgen.g1": "middle"}, "pmos": {"xgen.g1": "top"}}  # in the P
 # RULES AND PITCHES (um)
 GAP = 0.3  # activ to activ inside a row; PMOS pSD then merges
 ACT_Y = 0.55  # activ bottom above the row bottom
-ROW_HEIGHT = {"nmos": 7.7, "pmos": 4.0, "switch": 6.0, "inverter": 4.0, "ptap": 1.6, "ntap": 2.4, "space": 1.6}
+# The well gap keeps XPC's well at least 1.8 um from the array's (NW.b1) and 2.2 um from the
+# buried layer under the ntap above (NBL.d). The kit's deck passes a smaller gap, because it
+# traces well nets through the transistors' activ and so finds both wells on one net.
+ROW_HEIGHT = {"nmos": 7.7, "pmos": 4.0, "switch": 6.0, "inverter": 4.0, "ptap": 1.6, "ntap": 2.4, "space": 1.6,
+              "well gap": 2.0}
 PITCH = 0.5  # Metal2 tracks and Metal3 trunks
 WIRE = 0.22
 CUT = 0.19
@@ -147,7 +175,7 @@ def fingers(subckts, cell="vref_core", prefix="", nets=None):
         width = um(params["w"]) / count
         for index in range(count):
             yield dict(name=prefix + plain[0], model=plain[-1], w=width, l=um(params["l"]),
-                       d=local[0], g=local[1], s=local[2])
+                       d=local[0], g=local[1], s=local[2], b=local[3])
 
 
 # PLACEMENT
@@ -210,10 +238,20 @@ def array_rows(grid, kind, tie, taps_below):
 
 def floorplan(subckts):
     pool = list(fingers(subckts))
+    island = take(pool, [ISLAND])
+    bulks = {f["b"] for f in island}
+    if len(bulks) != 1:
+        raise DrawingError(f"the island holds one bulk net, the netlist gives {len(bulks)}")
+    well = bulks.pop()
+    for f in pool:
+        if f["b"] != BULK[f["model"]]:
+            raise DrawingError(f"{f['name']}: a bulk on {f['b']} is drawn only in the island")
     nmos_dummy = dict(name="dummy", model="sg13_hv_nmos", w=5.0, l=10.0, d="vss", g="vss", s="vss")
     pmos_dummy = dict(name="dummy", model="sg13_hv_pmos", w=1.0, l=16.0, d="vdd", g="vdd", s="vdd")
+    island_dummy = dict(pmos_dummy, d=well, g=well, s=well)
     nmos = fill_array(NMOS_ARRAY, NMOS_GROUPS, pool, nmos_dummy)
     pmos = fill_array(PMOS_ARRAY, PMOS_GROUPS, pool, pmos_dummy)
+    island = device_row([island_dummy] + island + [island_dummy])
     switches = device_row(take(pool, SWITCH_ROW))
     where = {f["name"]: x for x, f in switches}
     inverters = [(where[f["name"][:-1] + "P"], f) for f in take(pool, INVERTER_ROW)]
@@ -222,11 +260,17 @@ def floorplan(subckts):
 
     # bottom to top
     stack = [("ptap", None)] + array_rows(nmos, "nmos", "ptap", NMOS_TAPS_BELOW)
-    stack += [("ptap", None), ("space", None), ("ntap", None)] + array_rows(pmos, "pmos", "ntap", PMOS_TAPS_BELOW)
+    stack += [("ptap", None), ("space", None), ("ntap", well), ("pmos", island), ("well gap", None)]
+    stack += [("ntap", None)] + array_rows(pmos, "pmos", "ntap", PMOS_TAPS_BELOW)
     stack += [("ntap", None), ("switch", switches), ("ntap", None), ("space", None), ("inverter", inverters), ("ptap", None)]
     rows, y = [], 0.0
-    for kind, items in stack:
-        rows.append(dict(kind=kind, y=y, height=ROW_HEIGHT[kind], items=items or []))
+    for kind, content in stack:
+        row = dict(kind=kind, y=y, height=ROW_HEIGHT[kind], items=[], net=None)
+        if kind in TIE_NET:
+            row["net"] = content or TIE_NET[kind]
+        elif content:
+            row["items"] = content
+        rows.append(row)
         y = round(y + ROW_HEIGHT[kind], 3)
     return rows
 
@@ -240,10 +284,9 @@ def terminals(row):
 
 
 def route(rows, xmin, xmax):
-    tie = {"ptap": "vss", "ntap": "vdd"}
     spans = {}
     for index, row in enumerate(rows):
-        nets = [tie[row["kind"]]] if row["kind"] in tie else dict.fromkeys(net for net, x in terminals(row))
+        nets = [row["net"]] if row["net"] else dict.fromkeys(net for net, x in terminals(row))
         for net in nets:
             spans.setdefault(net, []).append(index)
     xs = {}
@@ -273,7 +316,7 @@ def route(rows, xmin, xmax):
     # tracks
     tracks = []
     for row in rows:
-        if row["kind"] in tie:
+        if row["net"]:
             continue
         bounds = {}
         for net, x in terminals(row):
@@ -375,8 +418,15 @@ def main():
             top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(xmin, row["y"] + (row["height"] - size[1]) / 2)))
 
     # wells and thick oxide
-    well = [row for row in rows if row["kind"] in ("ntap", "pmos", "switch")]
-    box("nwell", xmin - 1.2, well[0]["y"], xmax + 1.2, well[-1]["y"] + well[-1]["height"])
+    wells = []
+    for row in rows:
+        if row["kind"] in ("ntap", "pmos", "switch"):
+            if wells and wells[-1][1] == row["y"]:
+                wells[-1][1] = round(row["y"] + row["height"], 3)
+            else:
+                wells.append([row["y"], round(row["y"] + row["height"], 3)])
+    for low, high in wells:
+        box("nwell", xmin - 1.2, low, xmax + 1.2, high)
     box("tgo", xmin - 1.2, 0, xmax + 1.2, height)
 
     # tracks and trunks
@@ -388,7 +438,7 @@ def main():
         if net in trunks:
             via("via2", trunks[net][0], y)
     for row in rows:
-        net = {"ptap": "vss", "ntap": "vdd"}.get(row["kind"])
+        net = row["net"]
         if net:
             x, y = trunks[net][0], row["y"] + row["height"] / 2
             box("m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)

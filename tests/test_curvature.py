@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vref import curvature, parts, sweep, trim
+from vref import curvature, parts, scan, sweep, trim
 
 CASES = Path(__file__).parent / "cases"
 FIXTURE = CASES / "estimate_fixture.csv"
@@ -178,15 +178,15 @@ def test_nutmeg_estimate_agrees(tmp_path):
     coefficients = curvature.read_coefficients(COMMITTED)
     cases = {"hand": (hand_scan(24.25), curvature.read_coefficients(FIXTURE)),
              "hand_flagged": (hand_scan(12), curvature.read_coefficients(FIXTURE))}
-    for part, scan in parts.read_parts(RECORDED).items():
-        cases[part] = (scan, coefficients)
+    for part, volts_pair in parts.read_parts(RECORDED).items():
+        cases[part] = (volts_pair, coefficients)
 
     for name, ((v27, v105), used) in cases.items():
         lines = []
         for run, volts in enumerate((v27, v105)):
-            lines += ["setplot new", f"let vref_scan = vector({sweep.SCAN_POINTS})"]
-            lines += [f"let vref_scan[{sweep.CODE_VALUES[index]}] = {volts[sweep.gray(index)]:.12g}"
-                      for index in range(sweep.CODES)]
+            lines += ["setplot new", f"let vref_scan = vector({scan.SCAN_POINTS})"]
+            lines += [f"let vref_scan[{scan.CODE_VALUES[index]}] = {volts[scan.gray(index)]:.12g}"
+                      for index in range(scan.CODES)]
             lines.append(f"set scan{run} = $curplot")
         deck = tmp_path / f"{name}.sp"
         deck.write_text("* estimate\n.control\n" + "\n".join(lines + sweep.estimate_control(used))

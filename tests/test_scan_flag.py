@@ -11,10 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 RECORDED = CASES / "estimate_parts.csv"
 RECORDED_REVERSED = CASES / "estimate_parts_reversed.csv"
-RECORDED_CODES = {  # least-slope and centred codes of the trim bench, as in estimate_terms.csv
-    "tt": (19, 18), "ss_cold": (19, 17), "ff_hot": (19, 18),
-    "tt_sample_1": (19, 18), "ss_cold_sample_1": (19, 17), "ff_hot_sample_1": (19, 19),
-}
+# least-slope and centred codes of the trim bench for the recorded parts
+RECORDED_CODES = {row[0]: (int(row[2]), int(row[3])) for row in (
+    line.split(",") for line in (CASES / "estimate_terms.csv").read_text().splitlines()[2:])}
 BELOW_ZERO = "VREF at 27 C does not rise with the code (code 12 to 13)"
 
 
@@ -92,7 +91,7 @@ def test_part_below_zero_is_flagged(capsys, name, healthy, mode):
     _, code, slope, term, source, tc = rows["ss_cold"].split()
     assert (int(code), source) == (least, "typical")
     assert float(slope) == pytest.approx(measure.slope_mv_per_c(v27[least], v105[least]), abs=1e-5)
-    assert float(term) == pytest.approx(tc2[least] * 1e6, abs=5e-4)
+    assert term == f"{tc2[least] * 1e6:.3f}"
     assert float(tc) == pytest.approx(measure.predicted_box_tc_ppm(v27[least], v105[least], tc2[least]), abs=0.005)
 
     kept = "its least-slope code is kept, " if mode == "centred" else ""

@@ -1,94 +1,15 @@
 import re
 import resource
 import subprocess
-from itertools import accumulate
 from pathlib import Path
 
 import numpy as np
 
 from .curvature import FEATURES, MID_CODE
-from .measure import CENTRED_CHORD_C, in_window
-from .spice import read_measures, read_table
+from .measure import CENTRED_CHORD_C
+from .scan import BITS, CODE_VALUES, CODES, ROWS_BY_CODE, SweepError, gray, pin_source
 
 TOP = Path(__file__).resolve().parent.parent / "cells" / "vref_top.spice"
-
-BITS = 6
-CODES = 2 ** BITS
-
-
-def gray(index):
-    return index ^ (index >> 1)
-
-
-def levels(first, last, step):
-    """Evenly spaced fractions of the supply from first to last."""
-    return tuple(round(first + step * count, 4) for count in range(round((last - first) / step) + 1))
-
-
-# CODE EDGES
-# Between two codes the moving pin passes these fractions of the supply, listed
-# from low to high. PSP has no voltage limiting, so a DC step that moves a code
-# inverter's output by much more than 0.3 V ends in NaN and ngspice finds that
-# point again from zero. The inverters switch at 0.45 to 0.47 of the supply at
-# every corner, hence the dense run from 0.43 to 0.49.
-# A step fails most easily where a bit's current leaves the DAC output at a low
-# code or has just joined it at a high code, and the more so the larger the bit.
-# So each bit has its own levels for each direction, and a rising edge keeps
-# fine steps above its switching point. The levels were chosen by crossing each
-# edge of the scan on its own, from the operating point of the code before it,
-# at the three corners, 27 and 105 C, also with all levels moved 0.005 of the
-# supply either way as a stand-in for mismatch, until no edge needed an
-# operating point found from zero (ngspice with KLU, on the extracted core with
-# M2's cascode).
-BELOW = (0.25, 0.39)
-FALLING_ABOVE = (0.50, 0.56, 0.75)
-RISING_ABOVE = (0.50, 0.52, 0.56, 0.63, 0.76)
-FULL_BELOW = (0.16, 0.26, 0.34, 0.39, 0.415)
-FULL = FULL_BELOW + levels(0.43, 0.49, 0.003) + RISING_ABOVE
-RISING_LEVELS = (
-    BELOW + levels(0.43, 0.494, 0.008) + RISING_ABOVE,
-    BELOW + levels(0.43, 0.494, 0.008) + RISING_ABOVE,
-    BELOW + levels(0.43, 0.49, 0.006) + RISING_ABOVE,
-    FULL_BELOW + levels(0.43, 0.49, 0.002) + RISING_ABOVE,
-    FULL_BELOW + levels(0.43, 0.49, 0.002) + RISING_ABOVE,
-    FULL_BELOW + levels(0.43, 0.49, 0.0015) + RISING_ABOVE,
-)
-FALLING_LEVELS = (
-    BELOW + levels(0.43, 0.494, 0.008) + FALLING_ABOVE,
-    BELOW + levels(0.43, 0.49, 0.005) + FALLING_ABOVE,
-    BELOW + levels(0.43, 0.49, 0.003) + FALLING_ABOVE,
-    FULL,
-    FULL,
-    FULL,  # bit 5 falls nowhere in the scan
-)
-# where the other bits hold 16 units or more, a bit falls in coarser steps
-HIGH_OTHERS = 16
-FALLING_LEVELS_HIGH = ((BELOW + levels(0.43, 0.49, 0.012) + FALLING_ABOVE,) * 2
-                       + (BELOW + levels(0.43, 0.49, 0.006) + FALLING_ABOVE,) * 2
-                       + (BELOW + levels(0.43, 0.49, 0.004) + FALLING_ABOVE,) + FALLING_LEVELS[5:])
-
-
-def moving_bit(index):
-    """Pin that changes from code index to the next."""
-    return (gray(index) ^ gray(index + 1)).bit_length() - 1
-
-
-def edge_levels(index):
-    """Levels from code index to the next, in the order the pin passes them."""
-    bit = moving_bit(index)
-    if gray(index + 1) >> bit & 1:
-        return RISING_LEVELS[bit]
-    others = gray(index) & ~(1 << bit)
-    return (FALLING_LEVELS_HIGH if others >= HIGH_OTHERS else FALLING_LEVELS)[bit][::-1]
-
-
-# SCAN PLAN
-# Code index n (code n in Gray order) sits at sweep value CODE_VALUES[n], and
-# the sweep moves in whole steps, so that it lands on every code exactly.
-CODE_VALUES = [0] + list(accumulate(len(edge_levels(index)) + 1 for index in range(CODES - 1)))
-SCAN_POINTS = CODE_VALUES[-1] + 1
-# the sweep value of each code in natural order
-ROWS_BY_CODE = [CODE_VALUES[index] for index in sorted(range(CODES), key=gray)]
 
 # TRIM SEARCH
 SCAN_TEMPS = (27.0, 105.0)
@@ -100,44 +21,31 @@ POWERUP_HELD_S = 40e-6  # the step stays at POWERUP_CORNER_S or less up to here
 POWERUP_CORNER_S = 2e-6  # 4 us stopped the ramp at ss_cold with timestep too small
 POWERUP_MAX_STEP_S = 10e-6  # and may grow to this after it
 POWERUP_AGREEMENT_V = 1e-3
-PIN_TOLERANCE_V = 1e-3
 
-SAVED = ("v(vref)", "v(x1.st)", "i(v.x1.vsense_iu)", "v(supply)", "i(vsupply)") + tuple(
+# RELEASED TIE
+# ngspice's search for an operating point from zero lands on a dead or half
+# started generator once the K array has a gate line of its own, whatever the
+# gmin and source stepping settings. So every DC analysis starts with pbias
+# tied near its running value and releases the tie over TIE_STEPS points, each
+# a hundred times weaker than the one before, ahead of its first measured
+# point: code scans at codes below 0 and temperature sweeps above TIE_FREE_TEMP.
+# The tie carries no current at a measured point. At ss and -40 C even a tied
+# start at the corner's temperature was not always found, so a supply sweep is
+# nested around a temperature sweep that runs from the tied start down to the
+# corner's temperature for every supply.
+TIE_STEPS = 5
+TIE_FREE_TEMP = 130.0  # C, temperature sweeps run down from above it
+TIE_PBIAS_DROP_V = 1.05  # pbias below the supply, within 0.1 V at every corner
+
+SAVED = ("v(vref)", "v(x1.st)", "i(v.x1.vsense_iu)", "i(v.x1.vsense_corr)", "v(supply)", "i(vsupply)") + tuple(
     f"v(d{bit})" for bit in range(BITS))
-COLUMNS = ("vref", "st", "iu", "supply", "isupply") + tuple(f"d{bit}" for bit in range(BITS))
+COLUMNS = ("vref", "st", "iu", "corr", "supply", "isupply") + tuple(f"d{bit}" for bit in range(BITS))
 
 ERROR_LINE = re.compile(r"^(error|.*doAnalyses:|.*simulation\(s\) aborted|.*timestep too small)",
                         re.IGNORECASE)
 
 
-class SweepError(RuntimeError):
-    """A deck, a run or a table that cannot give a trustworthy figure."""
-
-
 # DECK
-
-def pin_corners(bit):
-    """(sweep value, level) corners of one code pin along the scan."""
-    corners = [(0, gray(0) >> bit & 1)]
-    for index in range(CODES - 1):
-        if moving_bit(index) != bit:
-            continue
-        value = CODE_VALUES[index]
-        if value > corners[-1][0]:
-            corners.append((value, gray(index) >> bit & 1))
-        corners += [(value + step, level) for step, level in enumerate(edge_levels(index), 1)]
-        corners.append((CODE_VALUES[index + 1], gray(index + 1) >> bit & 1))
-    if corners[-1][0] < CODE_VALUES[-1]:
-        corners.append((CODE_VALUES[-1], gray(CODES - 1) >> bit & 1))
-    return corners
-
-
-def pin_source(bit):
-    pairs = [f"{value}, {level:g}" for value, level in pin_corners(bit)]
-    rows = [", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
-    body = ",\n+ ".join(rows)
-    return f"Bd{bit} pin{bit} 0 v = v(supply) * pwl(v(code),\n+ {body})\nRd{bit} pin{bit} D{bit} 1k"
-
 
 def supply_pwl(vdd):
     """The power-up ramp, with a corner every POWERUP_CORNER_S up to POWERUP_HELD_S.
@@ -172,7 +80,46 @@ Vcode code 0 dc 0
 
 X1 VDD 0 D0 D1 D2 D3 D4 D5 VREF vref_top
 Cload VREF 0 10p
+
+{tie_source()}
 {extra}"""
+
+
+def tie_source():
+    """The released tie on pbias, with its release source."""
+    return f"""* RELEASED TIE
+Vrelease release 0 dc 0
+.func tie_strength(step) = (step > 0.75) * pow(10, -1 - 2 * ({TIE_STEPS} - min(step, {TIE_STEPS})))
+Btie x1.pbias 0 i = tie_strength(max(max(v(release), -v(code)), (temper - {TIE_FREE_TEMP:g}) / 5))
++ * (v(x1.pbias) - v(supply) + {TIE_PBIAS_DROP_V:g})"""
+
+
+def released(planned, free=TIE_FREE_TEMP):
+    """Sweep values from the tied start down through planned, which is evenly
+    spaced and rising, with TIE_STEPS points above free before it."""
+    planned = np.asarray(planned, dtype=float)
+    step = planned[1] - planned[0]
+    count = int(np.ceil((free + TIE_STEPS * step - planned[0]) / step - 1e-9))
+    return np.round(planned[0] + step * np.arange(count, -1, -1), 10)
+
+
+def temp_sweep(temps, table, saved):
+    """A temperature sweep from its tied start, written to table."""
+    values = released(temps)
+    return [f"dc temp {values[0]:g} {values[-1]:g} {values[1] - values[0]:g}", f"wrdata {table} {saved}"]
+
+
+def supply_temps(temp):
+    """The inner temperature sweep of a supply sweep, from its tied start down to temp."""
+    return released([temp, temp + 5.0])
+
+
+def supply_sweep(vdds, temp, table, saved):
+    """A supply sweep at temp, written to table, each supply reached down a
+    temperature sweep from its tied start."""
+    temps = supply_temps(temp)
+    return [f"dc temp {temps[0]:g} {temps[-1]:g} -5 vsupply {vdds[0]:g} {vdds[-1]:g} {vdds[1] - vdds[0]:.10g}",
+            f"wrdata {table} {saved}"]
 
 
 def scan_points(vdd, temps=SCAN_TEMPS):
@@ -193,14 +140,14 @@ def scan_control(points):
         if vdd != supply:
             lines.append(f"alter vsupply dc = {vdd:g}")
             supply = vdd
-        lines += [f"dc vcode 0 {CODE_VALUES[-1]} 1 temp {temp:g} {temp:g} 1",
+        lines += [f"dc vcode {-TIE_STEPS} {CODE_VALUES[-1]} 1 temp {temp:g} {temp:g} 1",
                   f"wrdata scan.txt {saved}",
-                  "let vref_scan = v(vref)",
+                  f"let vref_scan = v(vref)[{TIE_STEPS},{TIE_STEPS + CODE_VALUES[-1]}]",
                   f"set scan{run} = $curplot"]
     return lines
 
 
-def trim_control(vdd):
+def trim_control(vdd, temp):
     """Pick the code of least |chord slope| in the 27/105 C scan, then sweep
     temperature and supply at that code and power it up."""
     saved = " ".join(SAVED)
@@ -243,19 +190,18 @@ def trim_control(vdd):
         "option sparse chgtol=1e-16 abstol=1e-13",
         f"tran {POWERUP_MAX_STEP_S:g} {POWERUP_S:g} 0 {POWERUP_MAX_STEP_S:g}",
         f"meas tran powerup_iu find i(v.x1.vsense_iu) at={POWERUP_S:g}",
+        f"meas tran powerup_corr find i(v.x1.vsense_corr) at={POWERUP_S:g}",
         f"meas tran powerup_st find v(x1.st) at={POWERUP_S:g}",
         f"meas tran powerup_vref find v(vref) at={POWERUP_S:g}",
         "",
         "* TEMPERATURE AND SUPPLY AT THE PICKED CODE",
         "* A DC sweep ends each point at the first step below reltol, which trails the",
         "* last point by up to 20 uV at 1e-4. These sweeps are short, so they run tighter.",
-        "option klu reltol=1e-6",
+        "* They also go back to the default charge and current tolerances, which the",
+        "* power-up tightened, since those stopped the supply sweep at ss and -40 C.",
+        "option klu reltol=1e-6 chgtol=1e-14 abstol=1e-12",
         f"alter vsupply dc = {vdd:g}",
-        f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
-        f"wrdata temp.txt {saved}",
-        f"dc vsupply {SWEEP_VDDS[0]:g} {SWEEP_VDDS[-1]:g} {SWEEP_VDDS[1] - SWEEP_VDDS[0]:.10g}",
-        f"wrdata vsupply.txt {saved}",
-    ]
+    ] + temp_sweep(SWEEP_TEMPS, "temp.txt", saved) + supply_sweep(SWEEP_VDDS, temp, "vsupply.txt", saved)
 
 
 def estimate_control(coefficients):
@@ -348,17 +294,16 @@ def centred_control(vdd, tc2, coefficients):
         "",
         "* TEMPERATURE AT THE CENTRED CODE",
         f"alter vsupply dc = {vdd:g}",
-        f"dc temp {SWEEP_TEMPS[0]:g} {SWEEP_TEMPS[-1]:g} {SWEEP_TEMPS[1] - SWEEP_TEMPS[0]:g}",
-        f"wrdata centred.txt {saved}",
-    ]
+    ] + temp_sweep(SWEEP_TEMPS, "centred.txt", saved)
 
 
-def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None, coefficients=None):
+def write_deck(path, header, netlist, vdd, temp=None, points=None, trim=True, tc2=None, coefficients=None):
     """Write the scan deck, with the trim search after it when trim is set.
 
     The trim search picks the least-slope code and then the centred code, which
     needs tc2, the typical quadratic term of every code in V/C^2, and the
-    coefficients of the part's own estimate (vref.curvature).
+    coefficients of the part's own estimate (vref.curvature). Its supply sweep
+    runs at temp, the corner's temperature.
     """
     points = scan_points(vdd) if points is None else [(float(v), float(t)) for v, t in points]
     if trim and points != scan_points(vdd):
@@ -366,6 +311,8 @@ def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None, coe
     if trim and (tc2 is None or coefficients is None):
         raise SweepError("the trim search needs the typical quadratic terms and the estimate's coefficients "
                          "for its centred pick")
+    if trim and temp is None:
+        raise SweepError("the trim search needs the corner's temperature for its supply sweep")
     for name in ("scan.txt", "temp.txt", "vsupply.txt", "centred.txt"):
         (Path(path).parent / name).unlink(missing_ok=True)
 
@@ -374,7 +321,7 @@ def write_deck(path, header, netlist, vdd, points=None, trim=True, tc2=None, coe
     control = ["option klu", "set appendwrite", f"save {' '.join(SAVED)}", "", "* CODE SCAN"]
     control += scan_control(points)
     if trim:
-        control += [""] + trim_control(vdd) + [""] + centred_control(vdd, tc2, coefficients)
+        control += [""] + trim_control(vdd, temp) + [""] + centred_control(vdd, tc2, coefficients)
     Path(path).write_text(bench_netlist(header, netlist, vdd)
                           + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
@@ -403,84 +350,3 @@ def run(deck):
 def restarts(log_text):
     """Operating points that ngspice had to find again from zero."""
     return log_text.count("Starting dynamic gmin stepping")
-
-
-# TABLES
-
-def decode(points):
-    """Code on the pins at each point, or -1 where a pin is not at a rail."""
-    supply = points["supply"]
-    code = np.zeros(supply.size, dtype=int)
-    for bit in range(BITS):
-        pin = points[f"d{bit}"]
-        high = np.abs(pin - supply) <= PIN_TOLERANCE_V
-        low = np.abs(pin) <= PIN_TOLERANCE_V
-        code[~(high | low)] = -1
-        code[code >= 0] += (high << bit)[code >= 0]
-    return code
-
-
-def outside_window(points, label):
-    """One message for each point outside the self-biased window."""
-    messages = []
-    for index in range(points["vref"].size):
-        iu_na, st, vref = points["iu"][index] * 1e9, points["st"][index], points["vref"][index]
-        if not in_window(iu_na, st, vref):
-            messages.append(f"{label} point {index} outside the window: "
-                            f"iu {iu_na:.2f} nA, st {st:.4f} V, vref {vref:.4f} V")
-    return messages
-
-
-def read_scan(folder, points):
-    """Read the scan back as arrays indexed [point, code].
-
-    Every point of the scan, the edges included, is held to the window.
-    Returns the arrays and the window messages.
-    """
-    table = read_table(Path(folder) / "scan.txt", ("sweep",) + COLUMNS)
-    runs = len(points)
-    if table["sweep"].size != runs * SCAN_POINTS:
-        raise SweepError(f"scan has {table['sweep'].size} points, expected {runs * SCAN_POINTS}")
-    if np.any(np.abs(table["sweep"] - np.tile(np.arange(SCAN_POINTS), runs)) > 1e-9):
-        raise SweepError("scan points are not the planned ones")
-    supplies = np.repeat([float(vdd) for vdd, _ in points], SCAN_POINTS)
-    if np.any(np.abs(table["supply"] - supplies) > 1e-6):
-        raise SweepError("the scan did not run at the planned supplies")
-
-    rows = (np.arange(runs)[:, None] * SCAN_POINTS + np.array(CODE_VALUES)[None, :]).ravel()
-    codes = [gray(index) for index in range(CODES)]
-    at_codes = {name: column[rows] for name, column in table.items()}
-    if np.any(decode(at_codes) != np.tile(codes, runs)):
-        raise SweepError("the code pins do not hold the scan's codes at its code points")
-
-    order = np.argsort(codes)
-    arrays = {name: column.reshape(runs, CODES)[:, order] for name, column in at_codes.items()}
-    return arrays, outside_window(table, "scan")
-
-
-def read_sweep(path, planned, code, vdd=None, tolerance=1e-6):
-    """Read a temperature, supply or load sweep at one code and check its points.
-
-    With vdd given, the supply must stay there (a temperature or load sweep);
-    without, the supply must follow the planned values (a supply sweep).
-    """
-    table = read_table(path, ("sweep",) + COLUMNS)
-    planned = np.asarray(planned, dtype=float)
-    if table["sweep"].size != planned.size or np.any(np.abs(table["sweep"] - planned) > tolerance):
-        raise SweepError(f"{Path(path).name}: points {table['sweep']} are not the planned ones")
-    supplies = planned if vdd is None else np.full(planned.size, vdd)
-    if np.any(np.abs(table["supply"] - supplies) > 1e-6):
-        raise SweepError(f"{Path(path).name}: the supply is not the planned one")
-    if np.any(decode(table) != code):
-        raise SweepError(f"{Path(path).name}: the code pins do not hold code {code}")
-    return table, outside_window(table, Path(path).stem)
-
-
-def read_powerup(log_text):
-    """The power-up point, each measure printed exactly once."""
-    names = ("powerup_iu", "powerup_st", "powerup_vref")
-    measures = read_measures(log_text, require=names, repeats=True)
-    for name in names:
-        if len(measures[name]) != 1:
-            raise SweepError(f"{name} printed {len(measures[name])} times")
-    return {key: np.array(measures[name]) for key, name in zip(("iu", "st", "vref"), names)}
