@@ -6,7 +6,9 @@ CONFIG = signoff/vref.toml
 CORE = signoff/vref_core.toml
 PLOT_RUNS = build/plots
 GDS = build/gds/vref_core.gds
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The kit's PCell library writes a fixed file name in the temporary folder, so two layout builds that run at once
+# (the planted faults) need folders of their own.
+KLAYOUT = mkdir -p build/tmp && TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 .PHONY: test run pytest rules netlists layout layout-png crossings model terms window estimate estimate-floor plots clean
 

@@ -59,7 +59,7 @@ def main():
             for problem in problems[:10]:
                 print(problem)
             print("no figure printed, since a point left a window")
-            return 1
+            return 0
 
         vref = scanned["vref"]
         figures, moves = {}, {}

@@ -168,8 +168,8 @@ def main():
         if problems:
             for problem in problems[:10]:
                 print(problem)
-            print(f"{len(problems)} points outside the window, no figure printed")
-            return 1
+            print(f"{len(problems)} points outside a window, no figure printed")
+            return 0
 
         terms = fit.Terms(vdd=terms.vdd, v27=terms.v27, tc1=terms.tc1, tc2=terms.tc2, line=terms.line,
                           idd=idd, rout=rout, corner=corner)

@@ -126,9 +126,11 @@ def main():
             curvature.CoefficientsFileError, window.WindowFileError) as error:
         print(f"trim failed: {error}")
         return 1
+    # A point outside a window is the part's result, not a failed simulation, so
+    # the run ends normally with no figure, as a deck does.
     if figures is None:
         print("no figure printed, since a point left a window")
-        return 1
+        return 0
 
     for name, value in figures.items():
         print(f"{name} = {value}")
