@@ -29,7 +29,10 @@ def levels(first, last, step):
 # at the three corners, 27 and 105 C, also with all levels moved 0.005 of the
 # supply either way as a stand-in for mismatch, until no edge needed an
 # operating point found from zero (ngspice with KLU, on the extracted core with
-# M2's cascode).
+# M2's cascode). A falling edge at high codes once had coarser levels, which
+# stopped the model bench's scan at ss and -40 C on the core with the
+# correction, where a point found from zero no longer lands on the running
+# state.
 BELOW = (0.25, 0.39)
 FALLING_ABOVE = (0.50, 0.56, 0.75)
 RISING_ABOVE = (0.50, 0.52, 0.56, 0.63, 0.76)

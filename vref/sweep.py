@@ -35,6 +35,7 @@ POWERUP_AGREEMENT_V = 1e-3
 # corner's temperature for every supply.
 TIE_STEPS = 5
 TIE_FREE_TEMP = 130.0  # C, temperature sweeps run down from above it
+TIE_TEMP_STEP = 5.0  # C, one release step
 TIE_PBIAS_DROP_V = 1.05  # pbias below the supply, within 0.1 V at every corner
 
 SAVED = ("v(vref)", "v(x1.st)", "i(v.x1.vsense_iu)", "i(v.x1.vsense_corr)", "v(supply)", "i(vsupply)") + tuple(
@@ -90,7 +91,7 @@ def tie_source():
     return f"""* RELEASED TIE
 Vrelease release 0 dc 0
 .func tie_strength(step) = (step > 0.75) * pow(10, -1 - 2 * ({TIE_STEPS} - min(step, {TIE_STEPS})))
-Btie x1.pbias 0 i = tie_strength(max(max(v(release), -v(code)), (temper - {TIE_FREE_TEMP:g}) / 5))
+Btie x1.pbias 0 i = tie_strength(max(max(v(release), -v(code)), (temper - {TIE_FREE_TEMP:g}) / {TIE_TEMP_STEP:g}))
 + * (v(x1.pbias) - v(supply) + {TIE_PBIAS_DROP_V:g})"""
 
 
@@ -111,14 +112,15 @@ def temp_sweep(temps, table, saved):
 
 def supply_temps(temp):
     """The inner temperature sweep of a supply sweep, from its tied start down to temp."""
-    return released([temp, temp + 5.0])
+    return released([temp, temp + TIE_TEMP_STEP])
 
 
 def supply_sweep(vdds, temp, table, saved):
     """A supply sweep at temp, written to table, each supply reached down a
     temperature sweep from its tied start."""
     temps = supply_temps(temp)
-    return [f"dc temp {temps[0]:g} {temps[-1]:g} -5 vsupply {vdds[0]:g} {vdds[-1]:g} {vdds[1] - vdds[0]:.10g}",
+    inner = f"dc temp {temps[0]:g} {temps[-1]:g} {-TIE_TEMP_STEP:g}"
+    return [f"{inner} vsupply {vdds[0]:g} {vdds[-1]:g} {vdds[1] - vdds[0]:.10g}",
             f"wrdata {table} {saved}"]
 
 
