@@ -29,10 +29,12 @@ def levels(first, last, step):
 # at the three corners, 27 and 105 C, also with all levels moved 0.005 of the
 # supply either way as a stand-in for mismatch, until no edge needed an
 # operating point found from zero (ngspice with KLU, on the extracted core with
-# M2's cascode). A falling edge at high codes once had coarser levels, which
-# stopped the model bench's scan at ss and -40 C on the core with the
-# correction, where a point found from zero no longer lands on the running
-# state.
+# M2's cascode). On the core with the correction a point found from zero no
+# longer lands on the running state, so the model bench's scan at ss and -40 C
+# stopped where the levels were coarser: at falling edges at high codes, which
+# now take the levels of the others, and, with bits 4 and 5 exchanged in the
+# planted fault, where bit 4's pin first switched 32 units, so bits 3 and 4
+# rise in the steps of bit 5.
 BELOW = (0.25, 0.39)
 FALLING_ABOVE = (0.50, 0.56, 0.75)
 RISING_ABOVE = (0.50, 0.52, 0.56, 0.63, 0.76)
@@ -42,8 +44,8 @@ RISING_LEVELS = (
     BELOW + levels(0.43, 0.494, 0.008) + RISING_ABOVE,
     BELOW + levels(0.43, 0.494, 0.008) + RISING_ABOVE,
     BELOW + levels(0.43, 0.49, 0.006) + RISING_ABOVE,
-    FULL_BELOW + levels(0.43, 0.49, 0.002) + RISING_ABOVE,
-    FULL_BELOW + levels(0.43, 0.49, 0.002) + RISING_ABOVE,
+    FULL_BELOW + levels(0.43, 0.49, 0.0015) + RISING_ABOVE,
+    FULL_BELOW + levels(0.43, 0.49, 0.0015) + RISING_ABOVE,
     FULL_BELOW + levels(0.43, 0.49, 0.0015) + RISING_ABOVE,
 )
 FALLING_LEVELS = (
