@@ -35,8 +35,12 @@ def test_law_interpolates_in_temperature(tmp_path):
     assert law.expected(66) == pytest.approx(1.35)
     assert law.expected(-6.5) == pytest.approx(0.75)
     assert window.read_law("ss", law_file(tmp_path)).expected(-40) == pytest.approx(0.4)
-    with pytest.raises(window.WindowFileError):
-        law.expected(106)
+    # carried on in a straight line a few degrees past either end, and no further
+    assert law.expected(106) == pytest.approx(1.7 + 0.7 / 78)
+    assert law.expected(-44) == pytest.approx(0.5 - 0.5 / 67 * 4)
+    for temp in (111, -46):
+        with pytest.raises(window.WindowFileError):
+            law.expected(temp)
 
 
 @pytest.mark.parametrize("ratio, inside", [(1.0, True), (0.71, True), (1.29, True), (0.69, False),

@@ -12,6 +12,7 @@ LAW_FILE = Path(__file__).resolve().with_name("correction_window.csv")
 COLUMNS = ("process", "temp_c", "ratio")
 PROCESSES = ("tt", "ss", "ff")
 TOLERANCE = 0.30  # of the plain run's ratio, either way
+BEYOND_C = 5.0  # the law is carried on in a straight line this far past its ends (the test floor's 106 C)
 RUN_TABLE = "window.csv"  # written by the trim bench into each run folder
 
 
@@ -28,10 +29,14 @@ class Law:
 
     def expected(self, temp_c):
         temp = float(temp_c)
-        if not self.temps[0] - 1e-9 <= temp <= self.temps[-1] + 1e-9:
+        if not self.temps[0] - BEYOND_C - 1e-9 <= temp <= self.temps[-1] + BEYOND_C + 1e-9:
             raise WindowFileError(f"the {self.process} window covers {self.temps[0]:g} to "
                                   f"{self.temps[-1]:g} C, not {temp:g} C")
-        return float(np.interp(temp, self.temps, self.ratios))
+        end = 0 if temp < self.temps[0] else -2 if temp > self.temps[-1] else None
+        if end is None:
+            return float(np.interp(temp, self.temps, self.ratios))
+        slope = (self.ratios[end + 1] - self.ratios[end]) / (self.temps[end + 1] - self.temps[end])
+        return float(self.ratios[end] + slope * (temp - self.temps[end]))
 
     def problem(self, ratio, temp_c):
         """None when the correction's ratio to I_u lies within the window, else why not."""
