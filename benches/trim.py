@@ -78,16 +78,16 @@ def evaluate(folder, log_text, vdd, temp, law, terms, coefficients):
         print(f"centred trim falls back to the least-slope code: {centred_pick.flag}")
     if centred_own != (0 if centred_pick.flag else 1):
         raise scan.SweepError(f"ngspice printed centred_own = {centred_own}, but the scan gives "
-                               f"{'a flagged' if centred_pick.flag else 'an unflagged'} estimate")
+                              f"{'a flagged' if centred_pick.flag else 'an unflagged'} estimate")
     if centred_pick.code != centred_code:
         raise scan.SweepError(f"ngspice swept centred code {centred_code}, but the scan gives "
-                               f"code {centred_pick.code}")
+                              f"code {centred_pick.code}")
     if not np.isfinite(centred_pick.estimate_uv):
         raise MeasureError("the scan has no zero-slope code, so the part's term has no estimate")
     printed = read_measures(log_text, require=["curvature_estimate"], repeats=True)["curvature_estimate"]
     if len(printed) != 1 or not abs(printed[0] - centred_pick.estimate_uv) <= ESTIMATE_AGREEMENT_UV:
         raise scan.SweepError(f"ngspice printed the estimate {printed}, but the scan gives "
-                               f"{centred_pick.estimate_uv:.6g} uV/C2")
+                              f"{centred_pick.estimate_uv:.6g} uV/C2")
     centred_tc = box_tc_ppm(centred["sweep"], centred["vref"], v_nominal=float(v27[centred_code]))
     measured = curvature_uv_per_c2(temps["sweep"], temps["vref"])
     return {

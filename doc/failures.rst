@@ -108,3 +108,46 @@ Centred trim on the typical curvature
 The centred trim first read each code's quadratic term from the typical terms table, since the test floor does not know a part's corner. At the least-slope code the table gives -0.63 uV/C2 (code 19, a fit through -40, 27 and 105 C), while the parts' own terms (from their temperature sweeps) were -0.42 to -0.69 uV/C2 over the tt runs, -0.65 to -0.91 over the ss_cold ones and -0.14 to -0.44 over the ff_hot ones in the run of .ci/run on a clean clone of commit c61d73c (extracted core). The chord target 67 c was then too steep for fast parts and too shallow for slow ones, so their vertices landed off 32.5 C. The centred TC was 16.7 to 37.3 ppm/C at ff_hot and 28.7 to 44.2 ppm/C at ss_cold, and tc_centred_stretch (40 ppm/C) was missed on 4 of the 63 runs. The production trim predicted each part's box TC with the same typical term, 1.3 to 18.5 ppm/C under the simulated TC at ss_cold and 14.1 to 34.7 ppm/C over it at ff_hot, and named a tt part at 55.5 ppm/C as the worst, where the worst simulated part was at ss_cold, 68.9 ppm/C.
 
 Fix: the centred mode reads the part's own term, estimated from the shape of its chord slope across codes by coefficients fitted on trim runs of another seed (vref/curvature.py, ``make estimate``), and the production trim predicts with it in every mode. Over the 63 trim runs at signoff's default seed on the tree of commit 7740700 (extracted core), which are the same scans, the centred TC is 9.9 to 21.4 ppm/C at ff_hot and 28.7 to 38.6 ppm/C at ss_cold, and tc_centred_stretch is met on every run. The prediction lies within -7.3 to +5.3 ppm/C of the simulated TC over both modes. Centring on the typical table stays as the mode centred-typical.
+
+Correction's copies followed the supply
+---------------------------------------
+
+The first correction fed the K reference from plain NMOS copies of its own diode and of an I_u diode, with their drains on kbias, about 1 V below the supply. Its trim at ff_hot gave a largest local supply slope of 6.1 mV/V and a line regulation of 3.6 mV/V, past the project's 5 mV/V supply_slope row (`signoff sim signoff/vref.toml trim --schematic --samples 0`). Scratch DC supply sweeps of the drive alone showed the copies' current rising by 2.2 to 9 %/V against 0.3 to 1 %/V for I_u: the copies' drains followed the supply one for one, and the barrier lowering and impact ionisation of the hv NMOS did the rest, as they had in M2.
+
+Fix: both copies got a one-unit cascode with its gate on g2, as M2 has. The largest local supply slope is 2.3 to 2.6 mV/V and the line regulation 1.19 to 1.30 mV/V over the three corners, the figures of the core without the correction.
+
+Operating points lost once the K array had a gate line of its own
+-----------------------------------------------------------------
+
+With the K array moved from pbias to kbias, ngspice no longer found the running state from zero. The trim bench stopped at ss_cold with "timestep too small" in its code scan, and at tt its supply sweep started from a point with the supply itself at 0 V, which the table check refused. The slope bench failed at every corner and the loop bench at tt and ss_cold. The dynamic and true gmin stepping and the source stepping failed, and ngspice's fallback, a transient operating point, returned a state with the supply at 0 V when the supply source carried the power-up ramp. Its first point landed on a partly started generator (I_u 14.7 nA, st released), an unstable equilibrium that a transient leaves in a few hundred microseconds. Gmin factors, gmin values, iteration limits, shunt resistors and nodesets on the nets of vref_top did not help. Moving any one bit of the K array back to pbias did, which shows that the path of the gmin stepping, not the circuit, had changed.
+
+Fix: every DC analysis starts with pbias tied near its running value, 0.1 S to the supply less 1.05 V, and releases the tie over five points, each a hundred times weaker, before its first measured point. Code scans release it at codes -5 to -1, temperature sweeps from 155 C down to 135 C. At ss and -40 C even a tied start was not always found at one supply, so the supply sweep at the trim code runs as a nested sweep, each supply reached down a temperature sweep from the tied start to the corner's temperature. The DC sweeps after the power-up go back to the default charge and current tolerances, which the power-up tightens, because those stopped the supply sweep on five of the 63 runs of seed 17 at ss_cold. The loop and noise benches find the operating point of their small-signal runs with pbias held at the released value, through the tie at full strength (loop) or a 1e12 H choke (noise), each of which carries no current there. The loop bench's figures did not move on the core without the correction, where ngspice needs no tie (78.82 to 95.16 degrees either way). The tie is a bench element, and none of its current reaches a measured point.
+
+A code scan at -40 C at ss also stopped at falling edges of bits 3 and 4 at high codes, where the edge levels had been coarser, and with bits 4 and 5 exchanged (the planted fault kdac_bits_swapped) at the first rising edge where bit 4's pin switched 32 units. Once such a point fails, ngspice looks for it from zero and no longer finds it. The falling edges now take the levels of the others, and bits 3 and 4 rise in the steps of bit 5, which adds 178 points to each scan.
+
+Start-up released at a partly started generator
+-----------------------------------------------
+
+With the K array off pbias, the start-up error after the 10 us ramp rose to 2.85 to 5.59 % at ss_cold and -40 C (startup_fast, schematic), where it had been 0.28 %. The injector now pulled the light pbias line down within a microsecond, g2 overshot to 0.95 V while I_u was only 13.6 nA, and the single release unit on g2, which sinks 0.5 uA at 0.8 V at ss and -40 C against a pull-up of 69 nA, took st low. The generator then crept away from its partly started state for 60 us.
+
+Fix: the release is four units in series on g2, so st stays high until I_u nears its running value. The start-up error is 0.006 to 0.024 % on the schematic over the corners at -40 and 105 C, and VREF at code 63 peaks at 1.21 to 1.29 V after the 10 us ramp, against 1.62 to 1.83 V before.
+
+Output sigma with the correction
+--------------------------------
+
+With the correction the output sigma at code 19 rose from 2.89 to 3.82 mV over the 30 samples at tt (extracted core, run of .ci/run on a clean clone of commit d234fa8), and to 3.51 mV on the schematic (`signoff sim signoff/vref.toml mismatch --schematic`). That is within the 8 mV row, but about 2.5 mV in quadrature on top of the core before, where the plan allowed the correction 1.5 mV. The correction's own sense spreads by 3.1 % over the samples, which is 0.17 of 3.1 % of the diode's current, about 0.9 mV at VREF with S near 0.18 V. The rest comes from the path of I_u to kbias: a 4-unit PMOS copy on pbias into a 4-unit NMOS diode and a 5-unit copy into the 13-unit reference, two more mirror stages than when the K array sat on pbias, and from the K units themselves, which now run at about 0.46 I_u, nearer weak inversion. It is not mended. Larger feed, diode and reference devices would take it back at the cost of area and a few tenths of a microampere.
+
+Curvature correction, attempt 1
+-------------------------------
+
+The plan's sizing with ideal currents called for a correction of about 10 to 15 % of the diode's current with a temperature exponent about 2 above that of I_u, a rising one, with the code map rescaled through the unit current. A weak-inversion PMOS whose V_SG is the V_GS of an NMOS diode at a fixed multiple of I_u gives such a current with MOSFETs alone, because |V_TP| of the hv PMOS falls faster with temperature than V_TN. Scratch DC temperature sweeps of the generator with candidate drives set the sizes: a 2-unit NMOS diode at 4 I_u and XPC of 8 PMOS units of W 1 um, L 16 um give a current of exponent 2.3 (ff) to 2.7 (ss) against I_u, and at a share of 0.15 a bow of 0.44 (ff) to 0.50 (ss) in ln T. A PMOS diode driving an NMOS in the other sense gave a falling current instead.
+
+Built as vref_corr (six copies of XPC's current and 5 I_u into a 13-unit reference, four always-on K units), with the cascodes, the release stack and the released tie of the notes above, the first trim runs on the schematic (`signoff sim signoff/vref.toml trim --schematic`) gave, with the estimate's coefficients of the core before and so a stale centred trim:
+
+- the quadratic term at code 19: -0.097 (tt), -0.212 (ss_cold) and +0.072 uV/C2 (ff_hot), against -0.60, -0.81 and -0.34 before, and a difference between ss_cold and ff_hot of -0.28 against -0.47;
+- the trimmed TC over the 63 runs: 4.8 to 33.4 ppm/C, against 14.2 to 68.9, and the quadratic term within -0.371 and +0.207 uV/C2 on every run;
+- slopes at codes 0 and 63 of -0.588 and +0.680 mV/C at the worst corner, S at code 19 of 0.178 V, code 63 at ss, 2.7 V and 105 C at 1.266 V and code 0 at ff and 105 C at 0.609 V.
+
+Two earlier code maps of the same circuit missed the slope margin and the trim code: 9 reference units and K0 = 5 put the least-slope code at 17 and code 0's slope at -0.524 mV/C, and 12 units with K0 = 4 at 17 and -0.569 mV/C, against the 15 % beyond -0.5 mV/C that the plan asks. 13 units with K0 = 4 put it at 19 and -0.588 mV/C.
+
+On the extracted core, with the estimate fitted again (`make estimate`, 0.070 uV/C2 rms and 0.206 at worst in the fit), the run of .ci/run on a clean clone of commit d234fa8 gives the figures of the README's results table: the trimmed TC is 4.0 to 38.6 ppm/C and the quadratic term at the trim code -0.351 to +0.265 uV/C2 over the 63 runs, so tc_trimmed_stretch and curvature_trimmed are met on every run, and the centred TC is 4.0 to 22.8 ppm/C. Every row met before is still met. The supply current at code 63 fell from 16.54 to 13.95 uA and the 0.1 to 10 Hz noise at tt from 48.6 to 43.4 uV rms. The output sigma rose (previous note), and the estimate's error grew from 0.092 to 0.182 uV/C2 at worst, so curvature_estimate_stretch (0.1 uV/C2) is now missed on 14 of the 63 runs: the correction changes the bend of the diode's current and not only the exponent that the estimate reads. This first attempt met the stretch rows of the trim, so no second one was made.

@@ -12,7 +12,7 @@ from PIL import Image
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vref import scan, sweep, tables  # noqa: E402
+from vref import scan, sweep, tables, window  # noqa: E402
 from vref.fit import TermsFileError, read_terms  # noqa: E402
 from vref.spice import SpiceOutputError, read_measures, read_table  # noqa: E402
 
@@ -180,6 +180,12 @@ def tc_samples(folder):
 
 # SUPPLY
 
+def conditions():
+    """Process and temperature of each corner, from the locked limits."""
+    limits = tomllib.loads(existing(LIMITS).read_text())
+    return {corner["name"]: (corner["process"], float(corner["temp"])) for corner in limits["corner"]}
+
+
 def supply(folder):
     result = Figure(figsize=(6, 5))
     level = result.add_subplot(2, 1, 1)
@@ -188,7 +194,9 @@ def supply(folder):
         run = corner_run(folder, "trim", corner)
         code = int(printed(run, "command.log", "code")[0])
         line = printed(run, "command.log", "line_mv_per_v")[0]
-        table, _ = tables.read_sweep(existing(run / "vsupply.txt"), sweep.SWEEP_VDDS, code)
+        process, temp = conditions()[corner]
+        table, _ = tables.read_supply_sweep(existing(run / "vsupply.txt"), sweep.SWEEP_VDDS, code, temp,
+                                            law=window.read_law(process))
         nominal = np.interp(NOMINAL_VDD, table["sweep"], table["vref"])
         label = f"{corner}, code {code}, {line:.2f} mV/V"
         level.plot(table["sweep"], table["vref"], "o-", color=COLORS[corner], markersize=3)
@@ -323,7 +331,7 @@ def main(argv=None):
         if not Path(args.folder).is_dir():
             raise PlotError(f"{args.folder}: missing, run make plots")
         figures = {name: PLOTS[name](args.folder) for name in names}
-    except (PlotError, SpiceOutputError, scan.SweepError, TermsFileError) as error:
+    except (PlotError, SpiceOutputError, scan.SweepError, TermsFileError, window.WindowFileError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     for name, drawn in figures.items():
