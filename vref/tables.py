@@ -56,16 +56,22 @@ def read_scan(folder, points, law):
     return arrays, outside_window(table, "scan", law, temps)
 
 
-def read_sweep(path, planned, code, vdd=None, *, law, temp=None, tolerance=1e-6, free=None, tied=0):
-    """Read a temperature, supply or load sweep at one code and check its points.
+def check_held(table, name, supplies, code):
+    """Check that a sweep ran at the planned supplies and held one code throughout."""
+    if np.any(np.abs(table["supply"] - supplies) > 1e-6):
+        raise SweepError(f"{name}: the supply is not the planned one")
+    if np.any(decode(table) != code):
+        raise SweepError(f"{name}: the code pins do not hold code {code}")
 
-    With vdd given, the supply must stay there (a temperature or load sweep);
-    without, the supply must follow the planned values (a supply sweep). A
-    sweep released from the tie beyond free (temp_sweep, supply_sweep) ran from
-    its tied start, and its measured points are returned rising. Otherwise
-    planned lists every swept value and the first tied of them are dropped.
-    The correction's window is taken at temp, or at the planned values when
-    temp is None (a temperature sweep).
+
+def read_sweep(path, planned, code, vdd, *, law, temp=None, tolerance=1e-6, free=None, tied=0):
+    """Read a temperature or load sweep at one code, at supply vdd, and check its points.
+
+    A sweep released from the tie beyond free (temp_sweep) ran from its tied
+    start, and its measured points are returned rising. Otherwise planned lists
+    every swept value and the first tied of them are dropped. The correction's
+    window is taken at temp, or at the planned values when temp is None (a
+    temperature sweep). Supply sweeps are read by read_supply_sweep.
     """
     table = read_table(path, ("sweep",) + COLUMNS)
     planned = np.asarray(planned, dtype=float)
@@ -77,11 +83,7 @@ def read_sweep(path, planned, code, vdd=None, *, law, temp=None, tolerance=1e-6,
     else:
         table = {name: column[tied:] for name, column in table.items()}
         planned = planned[tied:]
-    supplies = planned if vdd is None else np.full(planned.size, vdd)
-    if np.any(np.abs(table["supply"] - supplies) > 1e-6):
-        raise SweepError(f"{Path(path).name}: the supply is not the planned one")
-    if np.any(decode(table) != code):
-        raise SweepError(f"{Path(path).name}: the code pins do not hold code {code}")
+    check_held(table, Path(path).name, vdd, code)
     return table, outside_window(table, Path(path).stem, law, planned if temp is None else temp)
 
 
@@ -97,10 +99,7 @@ def read_supply_sweep(path, vdds, code, temp, *, law):
     ends = np.arange(1, vdds.size + 1) * temps.size - 1
     table = {name: column[ends] for name, column in table.items()}
     table["sweep"] = table["supply"].copy()
-    if np.any(np.abs(table["supply"] - vdds) > 1e-6):
-        raise SweepError(f"{Path(path).name}: the supply is not the planned one")
-    if np.any(decode(table) != code):
-        raise SweepError(f"{Path(path).name}: the code pins do not hold code {code}")
+    check_held(table, Path(path).name, vdds, code)
     return table, outside_window(table, Path(path).stem, law, temp)
 
 
