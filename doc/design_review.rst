@@ -282,7 +282,7 @@ The sixth review read the plan's sizing of the correction with ideal currents on
      - A two-part falling correction cannot hold the code map, the slope rows and the 50 uV rms noise together.
      - high
      - The correction is a rising one. No falling part is used.
-     - The noise bench at the trim code (not in CI): 43.4 uV rms from 0.1 to 10 Hz at tt, against 48.6 before.
+     - The noise bench at the trim code (not in CI, ``signoff sim signoff/vref.toml noise --samples 0`` on clean clones, extracted core): 43.4 uV rms from 0.1 to 10 Hz at tt on 0945f12, against 48.6 on 69f39d7 before the correction.
    * - G3
      - A rising correction puts the zero-slope point where the local slope step is 0.054 mV/C and code 63 at ss, 2.7 V and 105 C past the benches' 1.6 V window, unless the code map is rescaled through the unit current.
      - medium

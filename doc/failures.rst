@@ -150,4 +150,4 @@ Built as vref_corr (six copies of XPC's current and 5 I_u into a 13-unit referen
 
 Two earlier code maps of the same circuit missed the slope margin and the trim code: 9 reference units and K0 = 5 put the least-slope code at 17 and code 0's slope at -0.524 mV/C, and 12 units with K0 = 4 at 17 and -0.569 mV/C, against the 15 % beyond -0.5 mV/C that the plan asks. 13 units with K0 = 4 put it at 19 and -0.588 mV/C.
 
-On the extracted core, with the estimate fitted again (`make estimate`, 0.070 uV/C2 rms and 0.206 at worst in the fit), the run of .ci/run on a clean clone of commit d234fa8 gives the figures of the README's results table: the trimmed TC is 4.0 to 38.6 ppm/C and the quadratic term at the trim code -0.351 to +0.265 uV/C2 over the 63 runs, so tc_trimmed_stretch and curvature_trimmed are met on every run, and the centred TC is 4.0 to 22.8 ppm/C. Every row met before is still met. The supply current at code 63 fell from 16.54 to 13.95 uA and the 0.1 to 10 Hz noise at tt from 48.6 to 43.4 uV rms. The output sigma rose (previous note), and the estimate's error grew from 0.092 to 0.182 uV/C2 at worst, so curvature_estimate_stretch (0.1 uV/C2) is now missed on 14 of the 63 runs: the correction changes the bend of the diode's current and not only the exponent that the estimate reads. This first attempt met the stretch rows of the trim, so no second one was made.
+On the extracted core, with the estimate fitted again (`make estimate`, 0.070 uV/C2 rms and 0.206 at worst in the fit), the run of .ci/run on a clean clone of commit d234fa8 gives the figures of the README's results table: the trimmed TC is 4.0 to 38.6 ppm/C and the quadratic term at the trim code -0.351 to +0.265 uV/C2 over the 63 runs, so tc_trimmed_stretch and curvature_trimmed are met on every run, and the centred TC is 4.0 to 22.8 ppm/C. Every row met before is still met. The supply current at code 63 fell from 16.54 to 13.95 uA and the 0.1 to 10 Hz noise at tt from 48.6 to 43.4 uV rms (noise bench, not in CI, on clean clones of 69f39d7 and 0945f12, extracted core). The output sigma rose (previous note), and the estimate's error grew from 0.092 to 0.182 uV/C2 at worst, so curvature_estimate_stretch (0.1 uV/C2) is now missed on 14 of the 63 runs: the correction changes the bend of the diode's current and not only the exponent that the estimate reads. This first attempt met the stretch rows of the trim, so no second one was made.

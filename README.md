@@ -91,7 +91,7 @@ At tt the trim picks code 19, where VREF is 0.9282 V at 27 C, the quadratic term
 
 The output sigma rose from 2.89 to 3.82 mV, within the 8 mV row but past the 1.5 mV that the plan allows the correction to add (about 2.5 mV in quadrature). The schematic gives 3.51 mV. The correction's own current spreads by 3.1 % over the 30 samples, about 0.9 mV at VREF; the rest comes from the two mirror stages that now carry I_u to kbias (XPA, XNA to XNK) and from the K units, which run at about 0.46 I_u, nearer weak inversion than before (design failures note, "Output sigma with the correction").
 
-The output noise at the trim code (benches/noise.sp, not in CI, `signoff sim signoff/vref.toml noise`) is 43.4 uV rms from 0.1 to 10 Hz at tt, 48.6 at ss_cold and 43.4 at ff_hot, against 48.6, 58.0 and 46.6 uV rms before the correction, because S at the trim code fell from 0.19 to 0.178 V and the K units carry less current each. The density is 5.5 uV/rtHz at 10 Hz and 0.54 uV/rtHz at 10 kHz at tt, and the noise from 10 Hz to 1 MHz 160 uV rms.
+The output noise at the trim code (benches/noise.sp, not in CI, `signoff sim signoff/vref.toml noise --samples 0` on a clean clone of 0945f12, extracted core with the start-up and buffer as schematics) is 43.4 uV rms from 0.1 to 10 Hz at tt, 48.6 at ss_cold and 43.4 at ff_hot, against 48.6, 58.0 and 46.6 uV rms before the correction (the same deck, less its correction-ratio lines, run the same way on a clean clone of 69f39d7), because S at the trim code fell from 0.19 to 0.178 V and the K units carry less current each. The density is 5.5 uV/rtHz at 10 Hz and 0.54 uV/rtHz at 10 kHz at tt, and the noise from 10 Hz to 1 MHz 160 uV rms.
 
 ## Model and trim tool
 

@@ -74,7 +74,7 @@ Figures from the run of .ci/run on a clean clone of commit d234fa8 (make test), 
 | Model against transistors | -40 to 105 C, codes 0, trim and 63 | 0.48 | 0.74 | 0.94 | mV | model |
 <!-- END CHARACTERISTICS -->
 
-The box TC is referred to VREF at 27 C at the trim code. The mismatch rows draw each device of the core, the start-up and the buffer on its own (fixed seeds). The output noise at the trim code is 43.4 uV rms from 0.1 to 10 Hz and 160 uV rms from 10 Hz to 1 MHz at tt (5.5 uV/rtHz at 10 Hz, 0.54 uV/rtHz at 10 kHz), and 48.6 uV rms from 0.1 to 10 Hz at ss_cold, from `signoff sim signoff/vref.toml noise` on the extracted core of commit d234fa8. It is not a row of the table yet.
+The box TC is referred to VREF at 27 C at the trim code. The mismatch rows draw each device of the core, the start-up and the buffer on its own (fixed seeds). The output noise at the trim code is 43.4 uV rms from 0.1 to 10 Hz and 160 uV rms from 10 Hz to 1 MHz at tt (5.5 uV/rtHz at 10 Hz, 0.54 uV/rtHz at 10 kHz), and 48.6 uV rms from 0.1 to 10 Hz at ss_cold, from `signoff sim signoff/vref.toml noise --samples 0` on a clean clone of commit 0945f12 (extracted core, start-up and buffer as schematics). It is not a row of the table yet.
 
 At power-up VREF overshoots a little at high codes before it settles. After the 10 us ramp the injector fires near 1 V of supply, the generator starts, and the start-up's release holds the injector on until I_u nears its running value. At code 63 VREF peaks up to 0.2 V above its final value (the peak row), and it settles within 1 % of its final value within the settling time in the table, measured from the end of the ramp. After the 1 ms ramp VREF stays within 1 % of its final value from the end of the ramp. In the run of the table the peak is largest at tt, 105 C, after the 10 us ramp, at 1.316 V against a final value of 1.229 V, and VREF settles within 1 % of its final value at most 24.7 us after the end of that ramp (tt, -40 C, code 63).
 
