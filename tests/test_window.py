@@ -118,6 +118,17 @@ def test_plain_runs_need_each_process_once(tmp_path, capsys):
     assert len(lines) == 2 and all(line.startswith("vref.window: ") for line in lines)
 
 
+def test_garbled_run_table_is_refused(tmp_path, capsys):
+    folders = [run_folder(tmp_path, process, [27.0, 105.0], [1.0, 1.7]) for process in window.PROCESSES]
+    table = folders[0] / window.RUN_TABLE
+    table.write_text(table.read_text().replace("1.7", "nan"))
+    out = tmp_path / "law.csv"
+    assert window.main([str(folder) for folder in folders] + ["--out", str(out)]) == 2
+    assert not out.exists()
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and "positive ratio" in lines[0]
+
+
 # POST SCRIPT
 
 def post(tmp_path, log, process="tt", temp="27"):

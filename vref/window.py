@@ -50,21 +50,27 @@ class Law:
 
 # TABLE
 
-def read_law(process, path=LAW_FILE):
-    """The window of one process from the table, with at least two rising temperatures."""
-    if process not in PROCESSES:
-        raise WindowFileError(f"no correction window for process {process!r}")
+def read_rows(path):
+    """(process, temperature, ratio) of every row of a law or a run's table."""
     _, _, rows = read_noted_csv(path, COLUMNS, (), WindowFileError)
-    temps, ratios = [], []
+    parsed = []
     for where, fields in rows:
         if fields[0] not in PROCESSES:
             raise WindowFileError(f"{where}: process {fields[0]!r} is none of {', '.join(PROCESSES)}")
         values = [finite_number(field) for field in fields[1:]]
         if None in values or values[1] <= 0:
             raise WindowFileError(f"{where}: {fields[1:]} is not a temperature and a positive ratio")
-        if fields[0] == process:
-            temps.append(values[0])
-            ratios.append(values[1])
+        parsed.append((fields[0], values[0], values[1]))
+    return parsed
+
+
+def read_law(process, path=LAW_FILE):
+    """The window of one process from the table, with at least two rising temperatures."""
+    if process not in PROCESSES:
+        raise WindowFileError(f"no correction window for process {process!r}")
+    rows = [(temp, ratio) for name, temp, ratio in read_rows(path) if name == process]
+    temps = [temp for temp, _ in rows]
+    ratios = [ratio for _, ratio in rows]
     if len(temps) < 2 or np.any(np.diff(temps) <= 0):
         raise WindowFileError(f"{path}: the {process} rows need two or more rising temperatures")
     return Law(process, np.array(temps), np.array(ratios))
@@ -75,15 +81,15 @@ def collect(folders):
     laws = {}
     for folder in folders:
         path = Path(folder) / RUN_TABLE
-        _, notes, rows = read_noted_csv(path, COLUMNS, (), WindowFileError)
-        processes = {fields[0] for _, fields in rows}
-        if len(processes) != 1 or not processes <= set(PROCESSES):
+        rows = read_rows(path)
+        processes = {name for name, _, _ in rows}
+        if len(processes) != 1:
             raise WindowFileError(f"{path}: one known process expected, found {sorted(processes)}")
         process = processes.pop()
         if process in laws:
             raise WindowFileError(f"{path}: a second run of process {process}")
-        temps = np.array([finite_number(fields[1]) for _, fields in rows], dtype=float)
-        ratios = np.array([finite_number(fields[2]) for _, fields in rows], dtype=float)
+        temps = np.array([temp for _, temp, _ in rows])
+        ratios = np.array([ratio for _, _, ratio in rows])
         order = np.argsort(temps)
         laws[process] = (temps[order], ratios[order])
     missing = [process for process in PROCESSES if process not in laws]
