@@ -66,6 +66,18 @@ def test_bad_table_raises(name, columns, message):
         read_table(CASES / name, columns)
 
 
+def test_output_that_is_not_utf8_is_refused(tmp_path):
+    # a wrdata table and a log whose bytes are no UTF-8 text, as a cut or binary file gives
+    table = tmp_path / "binary.txt"
+    table.write_bytes(b" 2.70000000e+01  1.0\xe8\x00 \n")
+    with pytest.raises(SpiceOutputError, match=r"binary.txt line 1: not UTF-8 text \(byte 0xe8\)"):
+        read_table(table, ["temp", "vref"])
+    log = tmp_path / "run.log"
+    log.write_bytes("tc_ppm = 10.3\n".encode("utf-16"))
+    with pytest.raises(SpiceOutputError, match=r"run.log line 1: not UTF-8 text \(byte 0xff\)"):
+        read_measures(log, require=["tc_ppm"])
+
+
 def test_table_rejects_overflow():
     with pytest.raises(SpiceOutputError, match="not a number"):
         read_table("-4.00000000e+01  1.00421350e+999 \n", ["temp", "vref"])

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import T_NOMINAL, MeasureError
-from .spice import finite_number
+from .spice import finite_number, read_text
 
 CODES = 64
 
@@ -109,23 +109,6 @@ def _number(name, text, where):
 
 def _setting(name, text, where):
     return text if name == "corner" else _number(name, text, where)
-
-
-def read_text(path, error):
-    """The text of a UTF-8 file, or error with the file and line of the first byte that is not."""
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as problem:
-        raise error(f"{path}: cannot be read ({problem.strerror})") from problem
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as problem:
-        line = data.count(b"\n", 0, problem.start) + 1
-        raise error(f"{path} line {line}: not UTF-8 text (byte 0x{data[problem.start]:02x})") from problem
-
-    # universal newlines, as Path.read_text gives them
-    return text.replace("\r\n", "\n").replace("\r", "\n")
 
 
 def read_noted_csv(path, columns, setting_names, error):

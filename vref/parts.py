@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .fit import CODES, read_text
-from .spice import finite_number
+from .fit import CODES
+from .spice import finite_number, read_text
 
 COLUMNS = ("part", "code", "vref27_v", "vref105_v")
 INTEGER = re.compile(r"[+-]?[0-9]+")

@@ -13,14 +13,28 @@ class SpiceOutputError(ValueError):
     """ngspice output that is missing, empty or garbled."""
 
 
+def read_text(path, error):
+    """The text of a UTF-8 file, or error with the file and line of the first byte that is not."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as problem:
+        raise error(f"{path}: cannot be read ({problem.strerror})") from problem
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as problem:
+        line = data.count(b"\n", 0, problem.start) + 1
+        raise error(f"{path} line {line}: not UTF-8 text (byte 0x{data[problem.start]:02x})") from problem
+
+    # universal newlines, as Path.read_text gives them
+    return text.replace("\r\n", "\n").replace("\r", "\n")
+
+
 def _load(source):
     if source is None:
         raise SpiceOutputError("no ngspice output was given")
     if isinstance(source, os.PathLike):
-        try:
-            return Path(source).read_text(), str(source)
-        except OSError as error:
-            raise SpiceOutputError(f"{source}: cannot be read ({error.strerror})") from error
+        return read_text(source, SpiceOutputError), str(source)
     return source, "ngspice output"
 
 
