@@ -140,9 +140,16 @@ def loop(folder):
 
 # TRIMMED TC OF THE SAMPLES
 
+def limits():
+    """The locked limits, which give the trimmed TC's limit and each corner's conditions."""
+    try:
+        return tomllib.loads(existing(LIMITS).read_text())
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"{LIMITS}: not a limits file ({error})") from None
+
+
 def tc_limit():
-    rows = [row for row in tomllib.loads(LIMITS.read_text()).get("spec", [])
-            if row.get("name") == "tc_trimmed"]
+    rows = [row for row in limits().get("spec", []) if isinstance(row, dict) and row.get("name") == "tc_trimmed"]
     if len(rows) != 1 or "max" not in rows[0]:
         raise PlotError(f"{LIMITS}: no single tc_trimmed row with a max")
     return rows[0]["max"]
@@ -182,19 +189,24 @@ def tc_samples(folder):
 
 def conditions():
     """Process and temperature of each corner, from the locked limits."""
-    limits = tomllib.loads(existing(LIMITS).read_text())
-    return {corner["name"]: (corner["process"], float(corner["temp"])) for corner in limits["corner"]}
+    try:
+        return {corner["name"]: (corner["process"], float(corner["temp"])) for corner in limits()["corner"]}
+    except (KeyError, TypeError, ValueError):
+        raise PlotError(f"{LIMITS}: the corners need a name, a process and a temperature each") from None
 
 
 def supply(folder):
     result = Figure(figsize=(6, 5))
     level = result.add_subplot(2, 1, 1)
     change = result.add_subplot(2, 1, 2, sharex=level)
+    where = conditions()
     for corner in CORNERS:
         run = corner_run(folder, "trim", corner)
         code = int(printed(run, "command.log", "code")[0])
         line = printed(run, "command.log", "line_mv_per_v")[0]
-        process, temp = conditions()[corner]
+        if corner not in where:
+            raise PlotError(f"{LIMITS}: no corner {corner}")
+        process, temp = where[corner]
         table, _ = tables.read_supply_sweep(existing(run / "vsupply.txt"), sweep.SWEEP_VDDS, code, temp,
                                             law=window.read_law(process))
         nominal = np.interp(NOMINAL_VDD, table["sweep"], table["vref"])
@@ -333,7 +345,7 @@ def main(argv=None):
         figures = {name: PLOTS[name](args.folder) for name in names}
     except (PlotError, SpiceOutputError, scan.SweepError, TermsFileError, window.WindowFileError) as error:
         print(f"plots: {error}", file=sys.stderr)
-        return 1
+        return 2
     for name, drawn in figures.items():
         path = Path(args.into) / f"{name}.png"
         save(drawn, path)
