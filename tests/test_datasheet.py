@@ -67,6 +67,22 @@ def test_missing_run_fails(tmp_path, capsys):
     assert "cannot be read" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("damaged", ["values", "document", "no document"])
+def test_file_that_is_not_text_fails_in_one_line(tmp_path, capsys, damaged):
+    make_run(tmp_path / "run")
+    document = tmp_path / "datasheet.md"
+    document.write_text(f"{datasheet.BEGIN}\n{datasheet.END}\n")
+    if damaged == "values":
+        (tmp_path / "run" / "spec" / "values.csv").write_bytes("row,where,value\n".encode("utf-16"))
+    elif damaged == "document":
+        document.write_bytes(f"{datasheet.BEGIN}\n25 \u00b0C\n{datasheet.END}\n".encode("cp1252"))
+    else:
+        document.unlink()
+    assert datasheet.main([str(tmp_path / "run"), "--run", "x", "--document", str(document)]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and ("not UTF-8 text" in lines[0] or "cannot be read" in lines[0])
+
+
 def test_missing_figure_fails(tmp_path):
     make_run(tmp_path / "run")
     (tmp_path / "run" / "spec" / "loop" / "ff_hot" / "command.log").write_text("pm_deg = 70\n")
