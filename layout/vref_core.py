@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import pya
@@ -128,7 +129,8 @@ LAYERS = {
 }
 
 
-# klayout -r ends with status 0 on SystemExit, so a failed check raises this instead
+# klayout -r ends with status 0 on sys.exit with a message, so a failed check raises
+# this, and the script's last lines print it in one line and end with status 2
 class DrawingError(Exception):
     pass
 
@@ -142,7 +144,11 @@ def um(text):
 def read_subckts():
     subckts, name = {}, None
     for path in sorted((ROOT / "cells").glob("vref_*.spice")):
-        for line in path.read_text().splitlines():
+        try:
+            text = path.read_text()
+        except UnicodeDecodeError as error:
+            raise DrawingError(f"{path.name}: not UTF-8 text (byte 0x{error.object[error.start]:02x})") from None
+        for line in text.splitlines():
             words = line.split("$")[0].split()
             if not words or words[0].startswith("*"):
                 continue
@@ -475,4 +481,8 @@ def main():
     print(f"vref_core: {bbox.width():.2f} um by {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
 
 
-main()
+try:
+    main()
+except DrawingError as error:
+    print(f"layout/vref_core.py: {error}", file=sys.stderr)
+    sys.exit(2)
