@@ -53,7 +53,7 @@ The correction's current leaves the core on corr and returns to the reference on
 
 ![vref_core](doc/vref_core.png)
 
-layout/vref_core.py draws vref_core from the kit's nmosHV and pmosHV cells (`make layout`, into build/gds/vref_core.gds). The lower array holds the 174 NMOS unit fingers of M1 to M4, M2's cascode, the release stack, the diode and the NMOS devices of vref_corr in a common-centroid pattern with a dummy ring and four inner substrate tie strips in mirror pairs. XNA and XNK sit together in the centre row, XNC in the centre with the six XNCP units around it. The upper array holds the 109 PMOS units of the generator's mirror, the feeds of vref_corr, the K reference and the K array, each bit point-symmetric about the centre and XPK's 13 units spread through the K units, in one NWell with a dummy ring. XPC's eight fingers sit between the two arrays in an NWell of their own, whose tie is on its source net, 2.0 um from the arrays' NWell. The steering switches and inverters sit above the PMOS array, with the code pins on the top edge and pbias, st, nbias, kout, kbias and corr on the right edge. The cell is 177.8 um by 224.3 um, 39876 um2. The picture is rendered by layout/vref_core_png.py (`make layout-png`).
+layout/vref_core.py draws vref_core from the kit's nmosHV and pmosHV cells (`make layout`, into build/gds/vref_core.gds). The lower array holds the 174 NMOS unit fingers of M1 to M4, M2's cascode, the release stack, the diode and the NMOS devices of vref_corr in a common-centroid pattern with a dummy ring and four inner substrate tie strips in mirror pairs. XNA and XNK sit together in the centre row, XNC in the centre with the six XNCP units around it. The upper array holds the 109 PMOS units of the generator's mirror, the feeds of vref_corr, the K reference and the K array, each bit point-symmetric about the centre and XPK's 13 units spread through the K units, in one NWell with a dummy ring. XPC's eight fingers sit between the two arrays in an NWell of their own, whose tie is on its source net, 2.0 um from the arrays' NWell. The steering switches and inverters sit above the PMOS array, with the code pins on the top edge and pbias, st, nbias, kout, kbias and corr on the right edge. The cell is 177.8 um by 224.3 um, 39876 um2. The script reads the cells' netlists and stops with one line and exit status 2 on one that is not UTF-8 text or that it cannot draw. The picture is rendered by layout/vref_core_png.py (`make layout-png`).
 
 layout/rules.py measures two of the kit's rules on the built GDS, in addition to the kit's DRC deck: every part of an N+ area outside a well within 20 um of a substrate tie (LU.b), and the space beside a wide line on Metal1 to Metal5 and TopMetal2. It exits 1 on a violation and 2 on a file it can't read. Small layouts drawn to check the script, run once through the kit's own deck (run_drc.py) outside CI, showed that deck missing two wide lines facing each other, a notch in a wide line, and an N+ area whose far corner lay 21.2 um from a tie, each of which the script reports. The farthest N+ point of the core is 12.05 um from a tie.
 
@@ -146,7 +146,7 @@ In the CI run of commit d234fa8 a trim run took 49.1 to 75.6 CPU seconds (median
 
 ## Plots
 
-doc/plots.py draws the pictures in doc/ from a folder of runs of the start-up, loop, trim and model benches at the three corners, with the trim bench's 20 mismatch samples at each corner. It needs matplotlib and Pillow from PyPI (`python3 -m pip install matplotlib pillow`). `make plots` checks them, runs those benches into build/plots and draws. The script stops with an error on a missing run folder, file or figure, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. The pictures in doc/ are drawn by `python3 doc/plots.py build/signoff/vref` from the runs of the CI run of commit d234fa8, the same runs as the results table.
+doc/plots.py draws the pictures in doc/ from a folder of runs of the start-up, loop, trim and model benches at the three corners, with the trim bench's 20 mismatch samples at each corner. It needs matplotlib and Pillow from PyPI (`python3 -m pip install matplotlib pillow`). `make plots` checks them, runs those benches into build/plots and draws. The script stops with one line and exit status 2 on a missing or garbled run folder, file, figure or limits file, and writes no picture then. For the plots, the start-up benches write startup.txt (VREF at codes 0 and 63 against time) and the loop bench writes loop0.txt and loop63.txt (gain and phase) into each run folder. The pictures in doc/ are drawn by `python3 doc/plots.py build/signoff/vref` from the runs of the CI run of commit d234fa8, the same runs as the results table.
 
 | Picture | Content | Runs |
 |---|---|---|
