@@ -164,7 +164,7 @@ The project needs `signoff`, the sign-off command of this machine. `make test` r
 
 `make run` draws the core if it is missing, runs the trim bench at tt and prints the chosen code, VREF at 27 C, the box TC, the line regulation, the largest local supply slope, the residual curvature at the chosen code, its slope step to the neighbouring codes, the part's estimated quadratic term with its error, and the centred code with its box TC. Outside CI, `make window` writes the correction's window again from the plain trim runs, `make terms` the typical terms table and the model's defaults, `make estimate` the estimate's coefficients (about 8 minutes on 8 cores), `make estimate-floor` runs the test floor's moves of the estimate and `make crossings` the crossing corners of benches/crossings.toml. Every one of them must run again whenever the core changes, in that order, each from a clean clone so that its note names a commit. The noise bench runs with `signoff sim signoff/vref.toml noise`. Every make target draws the core first when it is missing or older than the cells or the layout script.
 
-The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit d234fa8 with an empty HOME exited 0 after 1182 s (19 min 42 s) on 8 cores (the vref.toml spec check 856 s, its faults 242 s), with SIGNOFF PASS on both configurations and 345 Python tests passed. It gave the figures above. The last run, of commit f50eeb8 (after d234fa8 it changes the documents, the plots' reader and the correction's window, which it carries 5 C past its table's ends), exited 0 after 1131 s (18 min 51 s, the spec check 814 s, its faults 215 s), with SIGNOFF PASS on both configurations, 345 Python tests passed and the same figures. Before the correction, the run of commit 2b2400f took 670 s. Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
+The CI entry point is `.ci/run`. It installs pytest, numpy and klayout from PyPI (and make and patch from Debian where they are missing), checks that signoff, ngspice, openvaf, klayout, magic and netgen are on the PATH, and calls `make run` and then `make test`, so both of the README's commands run where nothing was built before. It fails unless both configurations end in SIGNOFF PASS. A run of `.ci/run` on a clean clone of commit d234fa8 with an empty HOME exited 0 after 1182 s (19 min 42 s) on 8 cores (the vref.toml spec check 856 s, its faults 242 s), with SIGNOFF PASS on both configurations and 345 Python tests passed. It gave the figures above. The last run, of commit f95d3e5 (after d234fa8 it changes the documents, the plots' reader, the correction's window, which it carries 5 C past its table's ends, and the refusal of garbled files), exited 0 after 1622 s (27 min 2 s, the spec check 1262 s, its faults 243 s), with SIGNOFF PASS on both configurations and 350 Python tests passed. The stretch figures that it prints and the figures of its start-up decks are those above; its other figures were not compared. Before the correction, the run of commit 2b2400f took 670 s. Its lock check reads N/A, since a clone has no ../shared beside it, and `signoff lock` passes in the working tree.
 
 ## Layout of the repository
 

@@ -76,7 +76,7 @@ Figures from the run of .ci/run on a clean clone of commit d234fa8 (make test), 
 
 The box TC is referred to VREF at 27 C at the trim code. The mismatch rows draw each device of the core, the start-up and the buffer on its own (fixed seeds). The output noise at the trim code is 43.4 uV rms from 0.1 to 10 Hz and 160 uV rms from 10 Hz to 1 MHz at tt (5.5 uV/rtHz at 10 Hz, 0.54 uV/rtHz at 10 kHz), and 48.6 uV rms from 0.1 to 10 Hz at ss_cold, from `signoff sim signoff/vref.toml noise --samples 0` on a clean clone of commit 0945f12 (extracted core, start-up and buffer as schematics). It is not a row of the table yet.
 
-After the 10 us ramp the injector fires near 1 V of supply, the generator starts, and the start-up's release holds the injector on until I_u nears its running value. VREF overshoots a little at high codes, and at code 63 it peaks at most about 0.2 V above its final value (the peak row). It settles within 1 % of its final value within the settling time in the table, measured from the end of the ramp. In the run of the table the peak after the 10 us ramp is largest at tt, 105 C, at 1.316 V against a final value of 1.229 V, and VREF settles within 1 % of its final value at most 24.7 us after the end of that ramp (tt, -40 C, code 63). During a slow ramp the buffer has no input headroom at low supply: while VDD is below kout plus the input pair's |V_GS| and its tail's V_DS, the output stage pulls VREF towards VDD. So during the 1 ms ramp VREF rises well above its final value before it settles, at the trim code and above well past the fast ramp's peak (the start-up plot below shows codes 0 and 63). From the end of that ramp VREF stays within 1 % of its final value. In the run of .ci/run on a clean clone of commit 5d8ab85, code 63 peaks 0.22 V above its final value after the 10 us ramp (1.310 V against 1.088 V, ff_hot, -40 C) and 0.38 V above it after the 1 ms ramp (1.541 V against 1.158 V, ss_cold, -40 C), the largest rise above the final value in each start-up bench over the corners at -40 and 105 C.
+After the 10 us ramp the injector fires near 1 V of supply, the generator starts, and the start-up's release holds the injector on until I_u nears its running value. VREF overshoots a little at high codes and settles within 1 % of its final value within the settling time in the table, measured from the end of the ramp. In the run of the table the peak at code 63 (the peak row) is highest at tt, 105 C, at 1.316 V against a final value of 1.229 V, and VREF settles within 1 % of its final value at most 24.7 us after the end of that ramp (tt, -40 C, code 63). During a slow ramp the buffer has no input headroom at low supply: while VDD is below kout plus the input pair's |V_GS| and its tail's V_DS, the output stage pulls VREF towards VDD. So during the 1 ms ramp VREF rises well above its final value before it settles, at the trim code and above further than after the fast ramp (the start-up plot below shows codes 0 and 63). From the end of that ramp VREF stays within 1 % of its final value. Over the corners at -40 and 105 C, code 63 rises at most 0.22 V above its final value after the 10 us ramp (1.310 V against 1.088 V, ff_hot, -40 C) and 0.38 V after the 1 ms ramp (1.541 V against 1.158 V, ss_cold, -40 C), in the run of .ci/run on a clean clone of commit 5d8ab85 (extracted core, start-up and buffer as schematics).
 
 ## Typical curves
 
